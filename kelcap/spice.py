@@ -1,0 +1,75 @@
+"""Batch ngspice runs with the kit's models, one folder and one thread a run."""
+
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit as kitmod
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header(kit, corner):
+    lines = [f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += kit.lib_lines(corner)
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, kit, folder=None, timeout=300):
+    """Runs one deck in batch mode and returns its standard output.
+
+    The kit's .spiceinit is copied beside the deck, because ngspice reads it
+    from the working folder. Any ngspice error fails the run.
+    """
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    owned = folder is None
+    work = Path(tempfile.mkdtemp(prefix="kelcap-spice-")) if owned else Path(folder)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit, work / ".spiceinit")
+    (work / "deck.sp").write_text(deck)
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=work,
+            env=kit.env(),
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice timed out after {timeout} s in {work}") from None
+    output = proc.stdout + proc.stderr
+    (work / "run.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if proc.returncode != 0 or errors:
+        tail = "\n".join((errors or output.splitlines())[-15:])
+        raise SpiceError(f"ngspice failed (exit {proc.returncode}) in {work}:\n{tail}")
+    if owned:
+        shutil.rmtree(work, ignore_errors=True)
+    return proc.stdout
+
+
+def figures(text, names=None):
+    """Reads 'name = number' lines; a wanted name that is missing fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    if names is not None:
+        missing = [name for name in names if name.lower() not in found]
+        if missing:
+            raise SpiceError(f"ngspice output lacks {', '.join(missing)}")
+    return found
+
+
+def default_kit():
+    return kitmod.load()
