@@ -93,29 +93,30 @@ def ccii():
     MP and MN push and pull X. The gate GN of MN follows GA through Cc, and its
     DC level comes from the bias diode MB through the high-ohmic device MR, so MN
     carries a mirrored quiescent current while the pair sets MP to match it.
-    MPZ and MNZ copy MP and MN to Z.
+    MPZ and MNZ copy MP and MN to Z. CM splits the poles at GA and X, so the
+    X loop stays stable with a picofarad of input capacitor on X.
     """
     mirror_n = Group(
-        "mirror_n", kit.NMOS, finger_w=1.0, length=1.0, source="VSS",
+        "mirror_n", kit.NMOS, finger_w=0.5, length=0.5, source="VSS",
         devices=(
             Mos("MB", "IBIAS", "IBIAS", 4),
-            Mos("MT", "TAIL", "IBIAS", 4),
+            Mos("MT", "TAIL", "IBIAS", 8),
             Mos("MN", "X", "GN", 8),
             Mos("MNZ", "Z", "GN", 8),
         ),
     )
     pair = Group(
-        "pair", kit.NMOS, finger_w=2.0, length=0.5, source="TAIL",
+        "pair", kit.NMOS, finger_w=2.0, length=0.3, source="TAIL",
         devices=(
             Mos("M1", "GA", "Y", 4),
             Mos("M2", "D2", "X", 4),
         ),
     )
     mirror_p = Group(
-        "mirror_p", kit.PMOS, finger_w=2.0, length=1.0, source="VDD",
+        "mirror_p", kit.PMOS, finger_w=1.0, length=0.3, source="VDD",
         devices=(
-            Mos("M3", "D2", "D2", 2),
-            Mos("M4", "GA", "D2", 2),
+            Mos("M3", "D2", "D2", 4),
+            Mos("M4", "GA", "D2", 4),
             Mos("MP", "X", "GA", 8),
             Mos("MPZ", "Z", "GA", 8),
         ),
@@ -140,7 +141,10 @@ def ccii():
         "ccii",
         ports=("X", "Y", "Z", "IBIAS", "VDD", "VSS"),
         groups=(mirror_n, pair, mirror_p, hold, feed),
-        caps=(Cap("CC", "GN", "GA", 10.0, 10.0),),
+        caps=(
+            Cap("CC", "GN", "GA", 10.0, 10.0),
+            Cap("CM", "X", "GA", 11.0, 11.0),
+        ),
     )
 
 
