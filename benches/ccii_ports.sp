@@ -1,0 +1,64 @@
+ccii port parameters of the macromodel (beta0, alpha0, RX, CX, RZ, CZ)
+
+* Three copies of the cell, one per measurement, so a single ac run serves.
+* Low-frequency values are read at 1 MHz, well above the corner of the GN hold
+* network and well below the port poles. CZ comes from the -3 dB frequency of
+* the Z impedance, CZ = 1 / (2 pi RZ f3dB). The X impedance rises with
+* frequency up to the loop crossover and never falls to RX / sqrt(2) in the
+* sweep, so CX is read as the susceptance of X at 2 GHz, past the crossover.
+
+.param vcm = {vdd/2}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* beta: ac on Y, X open, Z held
+iba vdd iba 10u
+vya ya 0 dc {vcm} ac 1
+vza za 0 {vcm}
+xa xa ya za iba vdd vss ccii
+
+* alpha and Z_X: ac current into X, Y and Z held
+ibb vdd ibb 10u
+vyb yb 0 {vcm}
+vzb zb 0 {vcm}
+ixb 0 xb dc 0 ac 1
+xb xb yb zb ibb vdd vss ccii
+
+* Z_Z: ac current into Z, DC held through a choke
+ibc vdd ibc 10u
+vyc yc 0 {vcm}
+vzc zdc 0 {vcm}
+lzc zdc zc 1k
+izc 0 zc dc 0 ac 1
+xc xc yc zc ibc vdd vss ccii
+
+.control
+op
+let power_uw = v(vdd) * -i(vdd) / 3 * 1e6
+echo "power_uw = $&power_uw"
+ac dec 40 100k 20G
+let beta = mag(v(xa))
+let alpha = real(-i(vzb))
+let zx = mag(v(xb))
+let zz = mag(v(zc))
+meas ac beta0 find beta at=1e6
+meas ac alpha0 find alpha at=1e6
+meas ac rx find zx at=1e6
+meas ac rz find zz at=1e6
+let zz_level = rz / sqrt(2)
+let bx = imag(1 / v(xb)) / (2 * pi * frequency)
+meas ac cx find bx at=2e9
+meas ac fz when zz=zz_level fall=1
+meas ac rx_peak max zx from=1e6 to=20e9
+let cz_ff = 1e15 / (2 * pi * rz * fz)
+let cx_ff = cx * 1e15
+echo "beta0 = $&beta0"
+echo "alpha0 = $&alpha0"
+echo "rx = $&rx"
+echo "cx_ff = $&cx_ff"
+echo "rz = $&rz"
+echo "cz_ff = $&cz_ff"
+echo "rx_peak = $&rx_peak"
+.endc
+.end
