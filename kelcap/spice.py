@@ -9,7 +9,7 @@ from pathlib import Path
 from . import kit as kitmod
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:]*)\s*=\s*({NUMBER})\s*$")
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:()]*)\s*=\s*({NUMBER})\s*$")
 
 
 class SpiceError(RuntimeError):

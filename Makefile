@@ -1,0 +1,35 @@
+# kelcap build: netlists and layouts from the cell descriptions, then sign-off
+PYTHON ?= python3
+CELLS = ccii
+
+all: netlists layouts
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py
+	$(PYTHON) -m kelcap.netlist $* --out build/netlist
+
+build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py)
+	$(PYTHON) -m kelcap.layout $* --out build/gds
+
+# committed table, regenerated here and compared in CI
+headroom:
+	$(PYTHON) -m kelcap.headroom
+
+setup:
+	apt-get update -qq
+	apt-get install -y -qq make git rsync
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+test: netlists
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/integrator.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all netlists layouts headroom setup test signoff clean
