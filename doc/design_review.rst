@@ -1,0 +1,161 @@
+Design review
+=============
+
+The integrator plan went through two reviews before the first cell was drawn. The first was
+done by three reviewers who showed each fault with numbers from the kit's models, the second
+by reading the plan and the specification. This table keeps every finding with the fix we
+took and the test or run that covers it. "Covered" stands only where that test exists and
+runs in CI. Where it does not exist yet, the row names the part that will carry it, and the
+part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The thesis's translinear buffer stacks an NMOS VGS and a PMOS VSG across 1.2 V. It keeps
+       its gain within 1 % over 0.24 Vpp at tt and 0.11 Vpp at ss and -40 °C, against 0.8 Vpp.
+       The CCII's Y input has the same limit against the X excursion at the start of φ1.
+     - blocker
+     - Topologies are chosen from a headroom table of ngspice operating points at the drawn
+       finger widths, at every corner and crossing. The CCII drawn first holds X with an
+       amplifier and a common-source pair, so no two gate drops are stacked (``doc/ccii.rst``).
+     - Covered for the CCII: ``make headroom`` regenerates the table in CI and the committed copy
+       must match; ``tests/test_headroom.py`` checks a stack sum against a hand sum of measured
+       drops. Not yet covered for the buffer: its DC bench is pending
+       (``unbuilt:bench:buffer_dc``), and so is the swing bench.
+   * - 2
+     - Z-port current noise integrated on Cint for all of φ1 gives about 376 µV referred to the
+       input, thirty times kT/Cin.
+     - blocker
+     - The noise model carries S_Z·T_Z/(2·α0²·Cin²); Z is connected only in the window φ1z;
+       α0 and the mirror inversion level are sizing variables; the sizer prints the noise and
+       area trade-off.
+     - Pending: the Z-port ``.noise`` bench against the hand calculation
+       (``unbuilt:bench:ccii_z_noise``) and the noise bench with and without the Z source.
+   * - 3
+     - A 0.4 % trim step forces 26 fF units; 841 units with the dummy ring fill 25,900 µm²
+       before any transistor.
+     - blocker
+     - No trim arrays. Cint and Ccomp are fixed, with one fractional capacitor each, and the
+       sizer picks the unit so the array stays under about 200 units.
+     - Pending: the test of the sizer's area against the drawn GDS within 5 %, and the area row,
+       with the tiler and the sizer.
+   * - 4
+     - The CI budget came to 66 to 69 minutes before any fault, and trnoise does not repeat
+       under sign-off.
+     - blocker
+     - Sampled kT/C sources and a coarse Z-current source keep a noise cycle cheap; at least
+       200 cycles; short forms lose cycles, never rows; the budget is filled from measured
+       times.
+     - Partly: the CCII's DRC, LVS, extraction and port bench are timed in CI by
+       ``signoff run``. The integrator benches are pending.
+   * - 5
+     - Switch resistance was left out of the settling budget: 410 Ω per switch at tt gives
+       0.20 % at 19 ns, and the best τ at slow_hot is 2.07 ns.
+     - major
+     - Switch on-resistance from a table at the real node voltage and corner, the buffer pole
+       and a slewing reserve in the settling model; switch widths are sizing variables.
+     - Pending: the switch table (``unbuilt:flow:tables``) and the test of the predicted error
+       against the schematic step bench.
+   * - 6
+     - Switch and inverter gate charge, about 65 µA, was left out of the supply budget.
+     - major
+     - C·V·f of every switch and inverter in the current model.
+     - Pending: the supply bench and the test of the current model against it within 5 %.
+   * - 7
+     - The kit's models do not scale with finger width, and LVS merges fingers, so a netlist
+       written with other fingers than the layout matches while simulating 40 to 200 mV off.
+     - major
+     - One finger width per device group. The netlister writes ``ng`` and the drawn total
+       width from the same description as the layout.
+     - Covered for the drawn cells: ``tests/test_fingers.py`` compares the finger census of the
+       netlist with the gates drawn in the GDS and fails on a case netlisted with other fingers.
+       The look-up against an operating point waits for the device tables.
+   * - 8
+     - The noise bench took the increment at INT but the coefficient at OUT, overstating input
+       noise by 1/κ0.
+     - major
+     - Increment and coefficient are both taken at INT; the buffer's own noise stays out of the
+       row.
+     - Pending: a bench with one white source of known rms at the input, which must read it
+       within 5 %.
+   * - 9
+     - The swing bench counted the leak (1 − p)·v as coefficient error and would report about
+       32 mVpp for an exact integrator.
+     - major
+     - p is estimated in the same run from hold segments, and b(v) = (Δv[n] + (1 − p)·v[n−1])/u.
+     - Pending: the post script on a behavioural integrator with b = 0.25 and p = 0.9975, and a
+       case with 1.1 % curvature that must fail.
+   * - 10
+     - Calibration by comparisons with VCM was steered by offsets, and the gain figure used
+       abs(1 − p).
+     - major
+     - No calibration in the first design. p keeps its sign, and p ≥ 1 fails.
+     - Pending: the gain bench with an injected output offset of ±1 mV, and the 40-sample
+       mismatch run.
+   * - 11
+     - A centroid check with half a pitch of tolerance lets a Cin unit move from the centre to
+       the edge unseen, and LVS sees the same nets.
+     - blocker
+     - Exact layout check: unit counts, 180° self-symmetry for even counts, assigned centre slots
+       for odd and fractional parts.
+     - Pending: the exhaustive swap test on a small array (``unbuilt:flow:layout_check``).
+   * - 12
+     - The clock phases added up to 39 ns, and a 128-sample FFT at OSR 64 had one in-band bin.
+     - minor
+     - φ1 and φ2 are high for 19.5 ns with 0.5 ns gaps; the short FFT runs at OSR 8.
+     - Pending: the clock source checked in the bench tests.
+
+Second review
+-------------
+
+The three cases below concern benches of the whole integrator, which is not built yet. The
+numbers that need no circuit were checked in ``tests/test_review_cases.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The step bench and the settling model end at φ1, but φ1z cuts Cint off from Z earlier.
+       With τ = 2 ns and φ1z = 10 ns, 0.67 % of the charge is left behind, while the bench
+       reads either about 0 % (P1Z not stretched) or 0.006 % (P1Z stretched, read at 19.5 ns).
+       Both pass the 0.1 % row.
+     - major
+     - The settling model runs to the end of φ1z. The step bench stretches P1 and P1Z together
+       and reads the error at P1Z's normal closing time.
+     - The arithmetic holds (``test_window_cut_leaves_charge_behind``). The bench and model
+       rule is written into the pending step bench (``unbuilt:bench:step``).
+   * - 2
+     - Over 32 held cycles a fit with a free offset cannot tell a leak from an offset. A true
+       pole of 0.996 (35.9 dB) is fitted within 23 µV rms by p = 0.9975 (40 dB), an amplitude
+       of 0.156 V and an offset of −0.056 V.
+     - major
+     - The decay is run after a positive and a negative pulse of equal size, and p is fitted to
+       half their difference with no offset term.
+     - The ambiguity and the fix are shown numerically (``test_free_offset_fit_takes_a_36_db_decay_for_40_db``,
+       ``test_symmetric_pulses_cancel_the_offset``). The rule is written into the pending gain
+       bench (``unbuilt:bench:gain``).
+   * - 3
+     - No bench with a limit measures the coefficient at the charges the modulator moves.
+       A Z mirror that loses 3 % at 0.4 V transfers and 0.2 % at 10 mV passes swing, step and
+       gain, and no limited bench selects VREFP or VREFN.
+     - major
+     - The swing bench also measures the coefficient with ±0.4 V transfers made by the input
+       and by both DAC codes, and reports the worst error of all.
+     - Not shown yet, because it needs the integrator. The rule is written into the pending
+       swing bench (``unbuilt:bench:swing``).
