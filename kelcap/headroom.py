@@ -632,10 +632,10 @@ def simulate(stacks, corner, kit, vcm=VCM, title="headroom"):
 
 def check(stack, corner, kit=None, vcm=VCM, candidate_name=""):
     """Runs one stack at one corner and returns its row; row.passed says whether it fits."""
-    corner = kitmod.corner(corner) if isinstance(corner, str) else corner
-    kit = kit or kitmod.load()
     if not isinstance(stack, Stack):
         raise HeadroomError(f"not a stack: {stack!r}")
+    corner = kitmod.corner(corner) if isinstance(corner, str) else corner
+    kit = kit or kitmod.load()
     (op,) = simulate((stack,), corner, kit, vcm, f"headroom {stack.name}")
     return evaluate(stack, corner, op, candidate_name)
 

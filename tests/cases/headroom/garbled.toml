@@ -1,0 +1,3 @@
+[[stack]
+name = "x"
+node = X
