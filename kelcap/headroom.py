@@ -497,66 +497,84 @@ def candidate(name, cell=None):
 
 # decks and measurements
 
-def net(stack, name):
+def levels(stack, vcm=VCM):
+    """Signal node voltage at which the floor and the ceiling drops are read."""
+    if stack.need is None:
+        return {"floor": vcm, "ceiling": vcm}
+    return {"floor": stack.need[0], "ceiling": stack.need[1]}
+
+
+def prefix(stack, part):
+    return f"{stack.name}_{part}".lower()
+
+
+def net(stack, part, name):
     if name in RAILS:
         return RAILS[name]
-    return f"{stack.name}_{name}".lower()
+    return f"{prefix(stack, part)}_{name}".lower()
 
 
-def instance(stack, device):
-    return f"x{stack.name}_{device.name}".lower()
+def instance(stack, part, device):
+    return f"x{prefix(stack, part)}_{device.name}".lower()
 
 
-def stack_lines(stack, vcm):
-    lines = [f"* stack {stack.name}"]
+def stack_lines(stack, part, level, vcm):
+    lines = [f"* stack {stack.name}, {part} drops"]
     for device in stack.devices:
-        pins = " ".join(net(stack, pin) for pin in (*device.pins(), device.bulk))
+        pins = " ".join(net(stack, part, pin) for pin in (*device.pins(), device.bulk))
         lines.append(
-            f"{instance(stack, device)} {pins} {device.model} "
+            f"{instance(stack, part, device)} {pins} {device.model} "
             f"w={device.finger_w * device.fingers:.4g}u l={device.length:.4g}u ng={device.fingers}"
         )
     for index, (start, end, amps) in enumerate(stack.sources):
-        lines.append(f"i{stack.name}_{index} {net(stack, start)} {net(stack, end)} {amps:.6g}")
+        lines.append(f"i{prefix(stack, part)}_{index} {net(stack, part, start)} {net(stack, part, end)} {amps:.6g}")
     for node in stack.held:
-        lines.append(f"v{stack.name}_{node} {net(stack, node)} 0 {vcm}".lower())
+        volts = level if node == stack.node else vcm
+        lines.append(f"v{prefix(stack, part)}_{node} {net(stack, part, node)} 0 {volts}".lower())
     return lines
 
 
-def probe_lines(stack):
+def figure(stack, part, *names):
+    return ".".join((prefix(stack, part), *names)).lower()
+
+
+def probe_lines(stack, part):
     lines = []
     for device in stack.devices:
-        path = f"@n.{instance(stack, device)}.n{device.model}"
+        path = f"@n.{instance(stack, part, device)}.n{device.model}"
         for quantity in MEASURED:
-            lines.append(f'echo "{stack.name}.{device.name}.{quantity} = $&{path}[{quantity}]"')
+            lines.append(f'echo "{figure(stack, part, device.name, quantity)} = $&{path}[{quantity}]"')
     for node in sorted(stack.nets()):
-        lines.append(f'echo "{stack.name}.v.{node} = $&v({net(stack, node)})"')
+        lines.append(f'echo "{figure(stack, part, "v", node)} = $&v({net(stack, part, node)})"')
     return lines
 
 
 def deck(stacks, corner, kit, vcm=VCM, title="headroom"):
     lines = [f"{title} {corner.name}", spice.header(kit, corner).rstrip(), "vdd vdd 0 {vdd}"]
     for stack in stacks:
-        lines += stack_lines(stack, vcm)
+        for part, level in levels(stack, vcm).items():
+            lines += stack_lines(stack, part, level, vcm)
     lines += [".control", "op"]
     for stack in stacks:
-        lines += probe_lines(stack)
+        for part in ("floor", "ceiling"):
+            lines += probe_lines(stack, part)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def wanted(stack):
-    names = [f"{stack.name}.{device.name}.{quantity}" for device in stack.devices for quantity in MEASURED]
-    return names + [f"{stack.name}.v.{node}" for node in sorted(stack.nets())]
+def wanted(stack, part):
+    names = [figure(stack, part, device.name, quantity) for device in stack.devices for quantity in MEASURED]
+    return names + [figure(stack, part, "v", node) for node in sorted(stack.nets())]
 
 
-def measurements(stack, values, vdd):
-    """Per-device op values and node voltages of one stack from ngspice figures."""
+def measurements(stack, part, values, vdd):
+    """Per-device op values and node voltages of one stack copy from ngspice figures."""
     try:
         devices = {
-            device.name: {q: values[f"{stack.name}.{device.name}.{q}".lower()] for q in MEASURED}
+            device.name: {q: values[figure(stack, part, device.name, q)] for q in MEASURED}
             for device in stack.devices
         }
-        nodes = {node: values[f"{stack.name}.v.{node}".lower()] for node in stack.nets()}
+        nodes = {node: values[figure(stack, part, "v", node)] for node in stack.nets()}
     except KeyError as missing:
         raise HeadroomError(f"stack {stack.name}: ngspice gave no {missing.args[0]}") from None
     nodes.update({"VDD": vdd, "VSS": 0.0})
@@ -585,11 +603,18 @@ def check_op(stack, op, corner):
                 )
 
 
-def evaluate(stack, corner, op, candidate_name="", margin=MARGIN):
-    """One table row from measured op values; every quantity a term uses must be there."""
+def evaluate(stack, corner, floor_op, ceiling_op=None, candidate_name="", margin=MARGIN):
+    """One table row from measured op values; every quantity a term uses must be there.
+
+    The floor drops come from floor_op (signal node at the bottom of its range)
+    and the ceiling drops from ceiling_op (at the top), one op serving both
+    when ceiling_op is None.
+    """
     corner = kitmod.corner(corner) if isinstance(corner, str) else corner
+    ops = {"floor": floor_op, "ceiling": floor_op if ceiling_op is None else ceiling_op}
 
     def value(term, part):
+        op = ops[part]
         if term.quantity == "node":
             if term.ref not in op["nodes"]:
                 raise HeadroomError(f"stack {stack.name}: no voltage for node {term.ref}")
@@ -611,28 +636,32 @@ def evaluate(stack, corner, op, candidate_name="", margin=MARGIN):
 
     floor = tuple((term.label(), value(term, "floor")) for term in stack.floor)
     ceiling = tuple((term.label(), value(term, "ceiling")) for term in stack.ceiling)
+    unsaturated = []
     try:
-        unsaturated = tuple(
-            device.name for device in stack.devices
-            if device.gate != device.drain
-            and op["devices"][device.name]["vds"] < op["devices"][device.name]["vdss"]
-        )
+        for device in stack.devices:
+            readings = [op["devices"][device.name] for op in ops.values()]
+            if device.gate != device.drain and any(item["vds"] < item["vdss"] for item in readings):
+                unsaturated.append(device.name)
     except KeyError as missing:
         raise HeadroomError(f"stack {stack.name}: no {missing.args[0]} in the op values") from None
     return Row(candidate_name, stack.name, stack.node, corner.name, corner.vdd, floor, ceiling,
-               stack.need, unsaturated)
+               stack.need, tuple(unsaturated))
 
 
 def simulate(stacks, corner, kit, vcm=VCM, title="headroom"):
+    """Floor and ceiling ops of every stack from one ngspice run."""
     text = spice.run(deck(stacks, corner, kit, vcm, title), kit)
-    names = [name for stack in stacks for name in wanted(stack)]
+    names = [name for stack in stacks for part in ("floor", "ceiling") for name in wanted(stack, part)]
     values = spice.figures(text, names)
-    ops = []
+    results = []
     for stack in stacks:
-        op = measurements(stack, values, corner.vdd)
-        check_op(stack, op, corner.name)
-        ops.append(op)
-    return ops
+        pair = []
+        for part in ("floor", "ceiling"):
+            op = measurements(stack, part, values, corner.vdd)
+            check_op(stack, op, corner.name)
+            pair.append(op)
+        results.append(tuple(pair))
+    return results
 
 
 def check(stack, corner, kit=None, vcm=VCM, candidate_name=""):
@@ -641,13 +670,13 @@ def check(stack, corner, kit=None, vcm=VCM, candidate_name=""):
         raise HeadroomError(f"not a stack: {stack!r}")
     corner = kitmod.corner(corner) if isinstance(corner, str) else corner
     kit = kit or kitmod.load()
-    (op,) = simulate((stack,), corner, kit, vcm, f"headroom {stack.name}")
-    return evaluate(stack, corner, op, candidate_name)
+    ((floor_op, ceiling_op),) = simulate((stack,), corner, kit, vcm, f"headroom {stack.name}")
+    return evaluate(stack, corner, floor_op, ceiling_op, candidate_name)
 
 
 def run_candidate(item, corner, kit):
-    ops = simulate(item.stacks, corner, kit, VCM, f"headroom {item.name}")
-    return [evaluate(stack, corner, op, item.name) for stack, op in zip(item.stacks, ops)]
+    results = simulate(item.stacks, corner, kit, VCM, f"headroom {item.name}")
+    return [evaluate(stack, corner, *ops, item.name) for stack, ops in zip(item.stacks, results)]
 
 
 def table(kit, corner_names=None, candidate_names=None, workers=WORKERS):

@@ -39,13 +39,15 @@ def test_translinear_input_sum_matches_direct_op():
     msp, mdn, mdp, msn = (stack.device(name) for name in ("MSP", "MDN", "MDP", "MSN"))
     current = msn.current
 
-    # current sources as mirrors from their own reference diodes, drains held mid-rail
+    # floor drops at Y = 0.44 V, ceiling drops at Y = 0.76 V, current sources as
+    # mirrors from their own reference diodes
     lines = [
-        "vy y 0 0.6",
+        "vyl yl 0 0.44",
+        "vyh yh 0 0.76",
         f"ia vdd a {current}",
-        mos_line("xmdn", "a a y", mdn),
+        mos_line("xmdn", "a a yh", mdn),
         f"ib b 0 {current}",
-        mos_line("xmdp", "b b y", mdp),
+        mos_line("xmdp", "b b yl", mdp),
         f"irn vdd rn {current}",
         mos_line("xrefn", "rn rn 0", msn),
         "vdn dn 0 0.3",
@@ -60,8 +62,8 @@ def test_translinear_input_sum_matches_direct_op():
         "msn_vdss": vdss("xmsn", msn), "msp_vdss": vdss("xmsp", msp),
     })
     # gate-source drops from node voltages, so the PSP sign convention plays no part
-    vgs_mdn = values["va"] - 0.6
-    vsg_mdp = 0.6 - values["vb"]
+    vgs_mdn = values["va"] - 0.76
+    vsg_mdp = 0.44 - values["vb"]
     assert 0.2 < vgs_mdn < 0.8 and 0.2 < vsg_mdp < 0.8
     low = values["msn_vdss"] + 0.05 + vsg_mdp
     high = 1.2 - (values["msp_vdss"] + 0.05 + vgs_mdn)
@@ -80,20 +82,24 @@ def test_pair_sum_matches_direct_op():
         mos_line("xreft", "rt rt 0", tail),
         "vtl tl 0 0.3",
         mos_line("xmt", "tl rt 0", tail),
-        "vy y 0 0.6",
-        f"is1 s1 0 {m1.current}",
-        mos_line("xm1", "ga y s1", m1),
-        mos_line("xm4", "ga ga vdd", m4),
+        "vyl yl 0 0.44",
+        f"isl sl 0 {m1.current}",
+        mos_line("xm1l", "dl yl sl", m1),
+        mos_line("xm4l", "dl dl vdd", m4),
+        "vyh yh 0 0.76",
+        f"ish sh 0 {m1.current}",
+        mos_line("xm1h", "dh yh sh", m1),
+        mos_line("xm4h", "dh dh vdd", m4),
     ]
     values = direct_op(lines, {
-        "vs1": "v(s1)", "vga": "v(ga)",
-        "mt_vdss": vdss("xmt", tail), "m1_vdss": vdss("xm1", m1),
+        "vsl": "v(sl)", "vsh": "v(sh)", "vdh": "v(dh)",
+        "mt_vdss": vdss("xmt", tail), "m1_vdss": vdss("xm1h", m1),
     })
-    vgs_m1 = 0.6 - values["vs1"]
-    vsg_m4 = 1.2 - values["vga"]
-    total = values["mt_vdss"] + 0.05 + values["m1_vdss"] + 0.05 + vsg_m4
-    assert row.total == pytest.approx(total, abs=3e-3)
-    assert row.low == pytest.approx(values["mt_vdss"] + 0.05 + vgs_m1, abs=3e-3)
+    low = values["mt_vdss"] + 0.05 + (0.44 - values["vsl"])
+    high = 1.2 - ((1.2 - values["vdh"]) + values["m1_vdss"] + 0.05 - (0.76 - values["vsh"]))
+    assert row.low == pytest.approx(low, abs=3e-3)
+    assert row.high == pytest.approx(high, abs=3e-3)
+    assert row.total == pytest.approx(1.2 - (high - low), abs=3e-3)
 
 
 def test_committed_table_matches_a_fresh_run():
