@@ -35,6 +35,7 @@ ROLE_DEVICES = {
     ("mirror", "nmos"): "MB",
     ("mirror", "pmos"): "M3",
     ("pair", "nmos"): "M1",
+    # no PMOS pair is drawn, so PMOS input devices take the NMOS pair's finger width and length
     ("pair", "pmos"): "M1",
     ("output", "nmos"): "MN",
     ("output", "pmos"): "MP",
@@ -188,7 +189,6 @@ def roles(cell=None):
     table = {}
     for (role, kind), name in ROLE_DEVICES.items():
         group, mos = cell.device(name)
-        # No PMOS pair is drawn. PMOS input devices take the NMOS pair's finger width and length.
         table[role, kind] = (group.finger_w, group.length, currents[name] / mos.fingers)
     return table
 
@@ -733,7 +733,8 @@ def write_rst(rows, items):
         "with the node at the top, so the body effect at both ends is included. A drop is a VGS,",
         f"or VDSAT plus {MARGIN * 1000:.0f} mV for a saturated device. Together they give the window the node",
         "can move in, and the slack is how far that window reaches beyond the needed range.",
-        "Other held nodes and the hold branch sit at VCM = 0.6 V. Full drops are in doc/headroom.csv.",
+        "Other held nodes sit at VCM = 0.6 V, and the hold branch settles by itself.",
+        "Full drops are in doc/headroom.csv.",
         "",
         ".. list-table:: Headroom slack in mV, negative fails",
         "   :header-rows: 1",
