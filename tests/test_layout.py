@@ -8,6 +8,7 @@ import pytest
 
 from kelcap import cells, kit
 from kelcap.layout import LayoutError, build, load, pair_order, write
+from kelcap.layout.row import row_nets
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -45,6 +46,14 @@ def test_two_odd_devices_share_the_middle():
     middle = len(order) // 2
     assert sorted(order[middle - 1:middle + 1]) == ["M3", "M4"]
     assert order[:middle - 1] == order[middle + 1:][::-1]
+
+
+def test_unmatched_row_keeps_devices_together():
+    group = cells.Group("free", kit.NMOS, 0.5, 0.5, "VSS", (cells.Mos("MA", "A", "G", 4), cells.Mos("MB", "B", "G", 2)),
+                        matched=False)
+    gates, strips = row_nets(group)
+    assert strips == ["VSS", "VSS", "A", "VSS", "A", "VSS", "B", "VSS", "VSS"]
+    assert gates == ["VSS"] + ["G"] * 6 + ["VSS"]
 
 
 def test_odd_finger_count_is_refused():

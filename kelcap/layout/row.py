@@ -12,7 +12,11 @@ def row_nets(group):
     devices = {mos.name: mos for mos in group.devices}
     gates = [group.dummy_gate]
     strips = [group.source, group.source]
-    for name in pair_order({mos.name: mos.fingers for mos in group.devices}):
+    if group.matched:
+        order = pair_order({mos.name: mos.fingers for mos in group.devices})
+    else:
+        order = [mos.name for mos in group.devices for _ in range(mos.fingers // 2)]
+    for name in order:
         mos = devices[name]
         gates += [mos.gate, mos.gate]
         strips += [mos.drain, group.source]
