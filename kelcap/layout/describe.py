@@ -71,6 +71,8 @@ def _problems(cell):
             yield f"{where}: finger_w {group.finger_w} must be at least {rules.MIN_FINGER_W / 1000} um, in 10 nm steps"
         if not _on_grid(group.length) or nm(group.length) < nm(kit.L_MIN.get(group.device, 0.13)):
             yield f"{where}: length {group.length} must be at least the kit's minimum, in 10 nm steps"
+        if not group.is_pmos and group.bulk != "VSS":
+            yield f"{where}: an NMOS row sits in the substrate, so its bulk must be VSS, not {group.bulk!r}"
         if not group.devices:
             yield f"{where} has no devices"
         for mos in group.devices:
