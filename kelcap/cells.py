@@ -93,8 +93,9 @@ def ccii():
     MP and MN push and pull X. The gate GN of MN follows GA through Cc, and its
     DC level comes from the bias diode MB through the high-ohmic device MR, so MN
     carries a mirrored quiescent current while the pair sets MP to match it.
-    MPZ and MNZ copy MP and MN to Z. CM splits the poles at GA and X, so the
-    X loop stays stable with a picofarad of input capacitor on X.
+    MPZ and MNZ copy MP and MN to Z. CM, in series with the triode device MZ,
+    splits the poles at GA and X, so the X loop settles with a picofarad of
+    input capacitor on X.
     """
     mirror_n = Group(
         "mirror_n", kit.NMOS, finger_w=0.5, length=0.5, source="VSS",
@@ -106,10 +107,10 @@ def ccii():
         ),
     )
     pair = Group(
-        "pair", kit.NMOS, finger_w=2.0, length=0.3, source="TAIL",
+        "pair", kit.NMOS, finger_w=2.0, length=0.5, source="TAIL",
         devices=(
-            Mos("M1", "GA", "Y", 4),
-            Mos("M2", "D2", "X", 4),
+            Mos("M1", "GA", "Y", 8),
+            Mos("M2", "D2", "X", 8),
         ),
     )
     mirror_p = Group(
@@ -132,6 +133,13 @@ def ccii():
             Mos("MR", "GN", "VR", 2),
         ),
     )
+    # MZ is a triode resistor in series with CM. Its zero cancels the output
+    # pole at X, which otherwise leaves the X loop ringing at about 90 MHz.
+    null = Group(
+        "null", kit.NMOS, finger_w=0.5, length=0.7, source="X",
+        devices=(Mos("MZ", "XM", "VDD", 2),),
+        matched=False,
+    )
     feed = Group(
         "feed", kit.PMOS, finger_w=0.3, length=8.0, source="VDD",
         devices=(Mos("MS", "VR", "D2", 2),),
@@ -140,10 +148,10 @@ def ccii():
     return Cell(
         "ccii",
         ports=("X", "Y", "Z", "IBIAS", "VDD", "VSS"),
-        groups=(mirror_n, pair, mirror_p, hold, feed),
+        groups=(mirror_n, pair, mirror_p, hold, feed, null),
         caps=(
             Cap("CC", "GN", "GA", 10.0, 10.0),
-            Cap("CM", "X", "GA", 11.0, 11.0),
+            Cap("CM", "XM", "GA", 11.0, 11.0),
         ),
     )
 

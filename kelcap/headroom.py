@@ -418,8 +418,25 @@ def candidate_tables():
             translinear_z("z", "Z", SWING, ["X node", "-MCN vgs", "MCN vdsat"], ["X node", "-MCP vgs", "MCP vdsat"]),
             translinear_z("z_gate", "X", X_RANGE, ["MZN vdsat", "MCN vgs"], ["MZP vdsat", "MCP vgs"]),
         ]),
-        ("ccii_amplifier", "CCII, amplifier-held X", [
+        ("ccii_amplifier", "CCII, amplifier-held X, Y cross-coupled to the other X", [
             pair_stack("Y", X_RANGE),
+            push_pull_stack("x", "X", X_RANGE, "MP", "MN"),
+            push_pull_stack("z", "Z", SWING, "MPZ", "MNZ"),
+            {
+                "name": "hold", "node": "VR", "need": None, "held": [],
+                "devices": [
+                    {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD", "current": "quiescent"},
+                    {"name": "MS", "cell": "MS", "pins": "VR D2 VDD"},
+                    {"name": "MRB", "cell": "MRB", "pins": "VR VR IBIAS"},
+                    {"name": "MB", "cell": "MB", "pins": "IBIAS IBIAS VSS"},
+                ],
+                "sources": [["D2", "VSS", "side"], ["VDD", "IBIAS", "bias"]],
+                "floor": ["MB vgs", "MRB vgs"],
+                "ceiling": ["MS vdsat"],
+            },
+        ]),
+        ("ccii_amplifier_vcm", "CCII, amplifier-held X, Y held at VCM", [
+            pair_stack("Y", (VCM, VCM)),
             push_pull_stack("x", "X", X_RANGE, "MP", "MN"),
             push_pull_stack("z", "Z", SWING, "MPZ", "MNZ"),
             {
