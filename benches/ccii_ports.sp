@@ -42,22 +42,22 @@ let beta = mag(v(xa))
 let alpha = real(-i(vzb))
 let zx = mag(v(xb))
 let zz = mag(v(zc))
-meas ac beta0 find beta at=1e6
-meas ac alpha0 find alpha at=1e6
-meas ac rx find zx at=1e6
-meas ac rz find zz at=1e6
-let zz_level = rz / sqrt(2)
+meas ac beta_1m find beta at=1e6
+meas ac alpha_1m find alpha at=1e6
+meas ac zx_1m find zx at=1e6
+meas ac zz_1m find zz at=1e6
+let zz_level = zz_1m / sqrt(2)
 let bx = imag(1 / v(xb)) / (2 * pi * frequency)
-meas ac cx find bx at=2e9
+meas ac bx_2g find bx at=2e9
 meas ac fz when zz=zz_level fall=1
 meas ac rx_peak max zx from=1e6 to=20e9
-let cz_ff = 1e15 / (2 * pi * rz * fz)
-let cx_ff = cx * 1e15
-echo "beta0 = $&beta0"
-echo "alpha0 = $&alpha0"
-echo "rx = $&rx"
+let cz_ff = 1e15 / (2 * pi * zz_1m * fz)
+let cx_ff = bx_2g * 1e15
+echo "beta0 = $&beta_1m"
+echo "alpha0 = $&alpha_1m"
+echo "rx = $&zx_1m"
 echo "cx_ff = $&cx_ff"
-echo "rz = $&rz"
+echo "rz = $&zz_1m"
 echo "cz_ff = $&cz_ff"
 echo "rx_peak = $&rx_peak"
 .endc

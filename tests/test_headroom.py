@@ -168,7 +168,7 @@ def test_unknown_corner_fails():
 
 @pytest.mark.parametrize("case, message", [
     ("unknown_device.toml", "unknown device 'MQ'"),
-    ("unknown_cell_device.toml", "no device 'MZ'"),
+    ("unknown_cell_device.toml", "no device 'MQ'"),
     ("unknown_quantity.toml", "unknown quantity"),
     ("need_backwards.toml", "runs backwards"),
     ("no_node.toml", "missing 'node'"),

@@ -1,11 +1,11 @@
-# MZ is not drawn in the CCII
+# MQ is not drawn in the CCII
 [[stack]]
 name = "x"
 node = "X"
-floor = ["MZ vdsat"]
+floor = ["MQ vdsat"]
 ceiling = []
 
 [[stack.devices]]
-name = "MZ"
-cell = "MZ"
+name = "MQ"
+cell = "MQ"
 pins = "X X VSS"
