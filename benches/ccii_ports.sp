@@ -59,6 +59,5 @@ echo "rx = $&zx_1m"
 echo "cx_ff = $&cx_ff"
 echo "rz = $&zz_1m"
 echo "cz_ff = $&cz_ff"
-echo "rx_peak = $&rx_peak"
 .endc
 .end

@@ -1,0 +1,252 @@
+The class-AB CCII
+=================
+
+The CCII is the central cell of the integrator. Its X port takes the charge of the input
+capacitor during φ1, holds X at the voltage of Y while it does so, and copies the current to Z,
+where the integration capacitor collects it. We draw a class-AB CCII whose X is held by a small
+amplifier and a common-source push-pull pair, because the thesis's translinear CCII does not
+fit in 1.2 V on SG13G2 (see "Why this topology" below).
+
+Circuit
+-------
+
+The NMOS pair M1 and M2 compares Y with X. Its PMOS mirror load M3 and M4 drives GA, the gate of
+the PMOS output device MP. The NMOS output device MN pulls X down. Its gate GN follows GA through
+the capacitor CC, so a step on X drives both output devices in opposite directions and the X
+current can reach many times the quiescent current (class AB). MPZ and MNZ share the gates of MP
+and MN, so they copy the X current to Z (α0 set by the width ratio, 1 here).
+
+GN needs a DC level that does not drift. It comes from the bias diode MB through MR, a long
+device in weak inversion whose gate sits on the diode MRB. MS feeds MRB with 80 to 140 nA, so MR
+is 0.8 to 2 MΩ at tt, slow_hot, fast_cold, ss at −40 °C and ff at 125 °C and 1.08 V, and the gate
+leakage of MN (tens of picoamps) moves GN by well under a millivolt. With CC this gives a hold
+time constant of 0.12 to 0.31 µs, three to eight clock periods. A device simply cut off was tried first. Its
+leakage was smaller than the gate leakage of MN, and GN settled 10 to 80 mV below the bias
+diode, depending on the corner.
+
+MN therefore carries a mirrored copy of IBIAS (20 µA), and the loop sets MP to the same current,
+because X carries no DC current. The capacitor CM in series with the triode device MZ splits the
+poles at GA and X. MZ puts a zero near the output pole, which without it leaves the X loop
+ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - X
+     - in/out
+     - low-impedance port, held at the voltage of Y
+   * - Y
+     - in
+     - high-impedance voltage input, held at VCM in the integrator
+   * - Z
+     - out
+     - current output, i_z = α0·i_x with both currents taken into the port
+   * - IBIAS
+     - in
+     - 10 µA reference current into the bias diode MB
+   * - VDD, VSS
+     - supply
+     - 1.2 V and 0 V
+
+.. list-table:: First-cut sizes (``kelcap/cells.py``), quiescent currents at tt
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Finger W / L (µm)
+     - Fingers
+     - Current
+   * - mirror_n (NMOS)
+     - MB, MT, MN, MNZ
+     - 0.5 / 0.5
+     - 4, 8, 8, 8
+     - 10, 20, 20, 20 µA
+   * - pair (NMOS)
+     - M1, M2
+     - 2.0 / 0.5
+     - 8, 8
+     - 10 µA each
+   * - mirror_p (PMOS)
+     - M3, M4, MP, MPZ
+     - 1.0 / 0.3
+     - 4, 4, 8, 8
+     - 10, 10, 20, 20 µA
+   * - hold (NMOS)
+     - MRB, MR
+     - 0.3 / 2.0
+     - 8, 2
+     - about 100 nA, 0
+   * - feed (PMOS)
+     - MS
+     - 0.3 / 8.0
+     - 2
+     - about 100 nA
+   * - null (NMOS)
+     - MZ
+     - 0.5 / 0.7
+     - 2
+     - 0 (triode, gate at VDD)
+
+CC is a 10 × 10 µm cap_cmim (about 156 fF) with its top plate on GN, and CM an 11 × 11 µm one
+(about 183 fF) with its top plate on the MZ side. Every row carries one dummy finger at each end.
+The Z mirrors run at a VGS − VT of 0.11 to 0.15 V over the corners, the pair in weak inversion.
+
+Why this topology
+-----------------
+
+``make headroom`` simulates every transistor stack of each candidate at the three corners and
+the five crossings, with the quiescent currents forced and the finger widths as drawn, and
+writes ``doc/headroom.csv`` and ``doc/headroom.rst``. Each saturated device is given its VDSAT
+plus 50 mV. The X port must cover 0.44 V to 0.76 V (the excursion of about 0.16 V at the start
+of φ1, either way), and Z and the buffer output 0.4 V to 0.8 V.
+
+.. list-table:: Worst headroom slack over the eight corners and crossings (mV, negative fails)
+   :header-rows: 1
+
+   * - Candidate
+     - Worst stack
+     - Slack
+   * - CCII, translinear class AB (thesis)
+     - output stack at X
+     - −384 (tt, 1.08 V)
+   * - CCII, amplifier-held X, Y cross-coupled to the other X
+     - input pair
+     - −120 (ss, −40 °C)
+   * - CCII, amplifier-held X, Y held at VCM
+     - input pair
+     - +19 (ss, −40 °C)
+
+The translinear CCII stacks a current source, an NMOS VGS, a PMOS VSG and another current
+source around Y, and the same two gate drops around X. Both stacks miss by 0.21 to 0.38 V at
+every corner and crossing. The amplifier-held CCII has only two saturation voltages around X and Z, with 70 to
+250 mV to spare, and its one tight stack is the input pair. That pair cannot follow a Y that is
+cross-coupled to the other half's X, which moves by 0.16 V, so Y is held at VCM. The figures of
+the table are those of the generated files at the commit that holds this text.
+
+Port figures
+------------
+
+``benches/ccii_ports.sp`` measures the macromodel parameters of the thesis (section 3.3.2.1)
+in one ac run on three copies of the cell: β0 with an ac source on Y and X open, α0 and RX with
+an ac current into X, RZ and CZ with an ac current into Z, which is held at VCM through a choke.
+Low-frequency values are read at 1 MHz, above the corner of the GN hold network. The X impedance
+rises with frequency up to the crossover of the X loop (extracted, it peaks at 4.8 to 10.8 kΩ
+between 280 and 360 MHz) and never falls to RX/√2 within the sweep, so the thesis's −3 dB rule gives no CX. We
+read CX as the susceptance of X at 2 GHz instead, past the crossover.
+
+The extracted figures come from ``signoff run signoff/integrator.toml`` (Magic RC extraction),
+the schematic ones from ``signoff sim signoff/integrator.toml ccii_ports --schematic`` at each
+corner. Stretch rows in ``signoff/integrator.toml`` print them against the thesis's values and
+gate nothing.
+
+.. list-table:: CCII port figures beside the CCII thesis, Table 4.10
+   :header-rows: 1
+
+   * - Figure
+     - Thesis (1 V, 90 nm)
+     - tt schematic
+     - tt extracted
+     - slow_hot extracted
+     - fast_cold extracted
+   * - β0
+     - 0.93
+     - 0.9994
+     - 0.9993
+     - 0.9993
+     - 0.9993
+   * - α0
+     - 0.96
+     - 0.9988
+     - 0.9982
+     - 0.9977
+     - 0.9984
+   * - RX (Ω)
+     - 504.2
+     - 141
+     - 147
+     - 214
+     - 117
+   * - CX (fF)
+     - 99.27
+     - 34.7
+     - 86.0
+     - 86.5
+     - 86.4
+   * - RZ (kΩ)
+     - 360
+     - 74.6
+     - 74.5
+     - 85.5
+     - 66.7
+   * - CZ (fF)
+     - 26
+     - 8.5
+     - 49.3
+     - 50.0
+     - 48.7
+   * - Power (µW)
+     - 125
+     - 88.0
+     - 88.0
+     - 87.2
+     - 89.8
+
+The power includes the 10 µA bias current. β0 and α0 are close to 1 because X is held by a loop
+rather than by source followers. RX is a third of the thesis's at 70 % of its power. RZ is a
+fifth of the thesis's, because the Z outputs have no cascodes: at 1.2 V the cascodes would take
+the Z headroom that the table leaves (150 to 210 mV at the three corners, 30 mV at ff,
+125 °C and 1.08 V). RZ sets the leak of the integrator, so the
+gain row will show whether the sizer must lengthen the Z devices or add cascodes. The extraction
+adds about 260 fF of wiring in all, 30 fF of it on Z and about 50 fF each on X, GA and D2.
+
+Charge transfer
+---------------
+
+``benches/ccii_transfer.sp`` dumps the charge of a 1 pF capacitor, charged 0.2 V above VCM,
+into X through 400 Ω, and integrates the current of Z, which is held at VCM. The error is read
+19.5 ns after the step against the charge at 60 ns. This is the cell alone, not the settling row
+of the integrator, but it shows how far the X loop is from the 0.1 % that the integrator needs.
+
+.. list-table:: Charge transfer of 200 fC
+   :header-rows: 1
+
+   * - Corner
+     - Error at 19.5 ns, schematic
+     - Error at 19.5 ns, extracted
+     - Charge gain, extracted
+     - X excursion, extracted
+   * - tt
+     - 0.25 %
+     - 2.76 %
+     - 0.990
+     - 167 mV
+   * - slow_hot
+     - 0.20 %
+     - 1.91 %
+     - 0.990
+     - 172 mV
+   * - fast_cold
+     - 0.07 %
+     - 0.30 %
+     - 0.991
+     - 161 mV
+
+The schematic settles to a few tenths of a percent, but the wiring on GA, D2 and X takes phase
+margin from the X loop, and the extracted cell still rings at 19.5 ns. The charge gain at a
+0.2 V transfer is 0.990 to 0.991, against a small-signal α0 of 0.998. The difference comes from
+MP and MPZ (and MN and MNZ) seeing different drain voltages while X swings and Z does not, so the
+copy error grows with the charge moved. This is the signal-dependent coefficient error that the
+swing bench must measure at ±0.4 V transfers (second plan review, case 3).
+
+Open points
+-----------
+
+- The X loop must settle to well under 0.1 % after extraction. The sizer sets the pair current,
+  CM and MZ, and a tighter layout of GA, D2 and X would return most of the lost margin.
+- RZ of 67 to 85 kΩ and the large-signal copy error both come from Z devices without cascodes.
+- MRB runs at only 73 mV of VGS at ff, 125 °C and 1.08 V. MR is still 1.3 MΩ there, and the
+  operating point test holds GN within 1 mV of the bias diode at the three corners.
+- The crossings have not been run on the port and transfer benches (``unbuilt:run:crossings``).
