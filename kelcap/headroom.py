@@ -392,6 +392,26 @@ def translinear_z(name, node, need, floor, ceiling):
     }
 
 
+def amplifier_ccii(y_need):
+    return [
+        pair_stack("Y", y_need),
+        push_pull_stack("x", "X", X_RANGE, "MP", "MN"),
+        push_pull_stack("z", "Z", SWING, "MPZ", "MNZ"),
+        {
+            "name": "hold", "node": "VR", "need": None, "held": [],
+            "devices": [
+                {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD", "current": "quiescent"},
+                {"name": "MS", "cell": "MS", "pins": "VR D2 VDD"},
+                {"name": "MRB", "cell": "MRB", "pins": "VR VR IBIAS"},
+                {"name": "MB", "cell": "MB", "pins": "IBIAS IBIAS VSS"},
+            ],
+            "sources": [["D2", "VSS", "side"], ["VDD", "IBIAS", "bias"]],
+            "floor": ["MB vgs", "MRB vgs"],
+            "ceiling": ["MS vdsat"],
+        },
+    ]
+
+
 def candidate_tables():
     """Every candidate as plain tables; named currents are filled in from the drawn CCII."""
     # Every device carries its forced quiescent current. Mirror outputs and
@@ -418,40 +438,9 @@ def candidate_tables():
             translinear_z("z", "Z", SWING, ["X node", "-MCN vgs", "MCN vdsat"], ["X node", "-MCP vgs", "MCP vdsat"]),
             translinear_z("z_gate", "X", X_RANGE, ["MZN vdsat", "MCN vgs"], ["MZP vdsat", "MCP vgs"]),
         ]),
-        ("ccii_amplifier", "CCII, amplifier-held X, Y cross-coupled to the other X", [
-            pair_stack("Y", X_RANGE),
-            push_pull_stack("x", "X", X_RANGE, "MP", "MN"),
-            push_pull_stack("z", "Z", SWING, "MPZ", "MNZ"),
-            {
-                "name": "hold", "node": "VR", "need": None, "held": [],
-                "devices": [
-                    {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD", "current": "quiescent"},
-                    {"name": "MS", "cell": "MS", "pins": "VR D2 VDD"},
-                    {"name": "MRB", "cell": "MRB", "pins": "VR VR IBIAS"},
-                    {"name": "MB", "cell": "MB", "pins": "IBIAS IBIAS VSS"},
-                ],
-                "sources": [["D2", "VSS", "side"], ["VDD", "IBIAS", "bias"]],
-                "floor": ["MB vgs", "MRB vgs"],
-                "ceiling": ["MS vdsat"],
-            },
-        ]),
-        ("ccii_amplifier_vcm", "CCII, amplifier-held X, Y held at VCM", [
-            pair_stack("Y", (VCM, VCM)),
-            push_pull_stack("x", "X", X_RANGE, "MP", "MN"),
-            push_pull_stack("z", "Z", SWING, "MPZ", "MNZ"),
-            {
-                "name": "hold", "node": "VR", "need": None, "held": [],
-                "devices": [
-                    {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD", "current": "quiescent"},
-                    {"name": "MS", "cell": "MS", "pins": "VR D2 VDD"},
-                    {"name": "MRB", "cell": "MRB", "pins": "VR VR IBIAS"},
-                    {"name": "MB", "cell": "MB", "pins": "IBIAS IBIAS VSS"},
-                ],
-                "sources": [["D2", "VSS", "side"], ["VDD", "IBIAS", "bias"]],
-                "floor": ["MB vgs", "MRB vgs"],
-                "ceiling": ["MS vdsat"],
-            },
-        ]),
+        ("ccii_amplifier", "CCII, amplifier-held X, Y cross-coupled to the other X",
+         amplifier_ccii(X_RANGE)),
+        ("ccii_amplifier_vcm", "CCII, amplifier-held X, Y held at VCM", amplifier_ccii((VCM, VCM))),
         ("buffer_push_pull", "buffer, push-pull amplifier", [
             pair_stack("IN", SWING),
             push_pull_stack("output", "OUT", SWING, "MP", "MN"),
