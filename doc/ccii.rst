@@ -19,8 +19,12 @@ and MN, so they copy the X current to Z (α0 set by the width ratio, 1 here).
 GN needs a DC level that does not drift. It comes from the bias diode MB through MR, a long
 device in weak inversion whose gate sits on the diode MRB. MS feeds MRB with 80 to 140 nA, so MR
 is 0.8 to 2 MΩ at tt, slow_hot, fast_cold, ss at −40 °C and ff at 125 °C and 1.08 V, and the gate
-leakage of MN (tens of picoamps) moves GN by well under a millivolt. With CC this gives a hold
-time constant of 0.12 to 0.31 µs, three to eight clock periods. A device simply cut off was tried first. Its
+leakage of MN (tens of picoamps) moves GN by well under a millivolt at rest. With CC this gives
+a small-signal hold time constant of 0.12 to 0.31 µs, three to eight clock periods. The hold is
+not symmetric, though. MR conducts exponentially more when GN is driven below IBIAS but
+saturates at about 14 nA when GN is driven above it, so repeated transfers of one sign pump GN
+upwards (``benches/ccii_hold.sp``), and GN recovers from a large upward step at only about
+65 mV/µs. A device simply cut off was tried first. Its
 leakage was smaller than the gate leakage of MN, and GN settled 10 to 80 mV below the bias
 diode, depending on the corner.
 
@@ -92,7 +96,10 @@ ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
 
 CC is a 10 × 10 µm cap_cmim (about 156 fF) with its top plate on GN, and CM an 11 × 11 µm one
 (about 183 fF) with its top plate on the MZ side. Every row carries one dummy finger at each end.
-The Z mirrors run at a VGS − VT of 0.11 to 0.15 V over the corners, the pair in weak inversion.
+The Z mirrors run at a VGS − VT of 0.11 to 0.15 V over the corners (gm/ID about 12 S/A), which
+is moderate inversion rather than the strong inversion the plan asks of them. They share their
+gates with MP and MN, so they cannot be sized apart from the X devices. The pair runs in weak
+inversion.
 
 Why this topology
 -----------------
@@ -121,8 +128,10 @@ of φ1, either way), and Z and the buffer output 0.4 V to 0.8 V.
 
 The translinear CCII stacks a current source, an NMOS VGS, a PMOS VSG and another current
 source around Y, and the same two gate drops around X. Both stacks miss by 0.21 to 0.38 V at
-every corner and crossing. The amplifier-held CCII has only two saturation voltages around X and Z, with 70 to
-250 mV to spare, and its one tight stack is the input pair. That pair cannot follow a Y that is
+every corner and crossing. The amplifier-held CCII has only two saturation voltages around X
+and Z, with 70 to 250 mV to spare, and its one tight stack is the input pair. A 0.2 V transfer
+from 1 pF takes X to 0.42 V and 0.79 V, past the table's range, which does no harm because the
+device that conducts then has the larger VDS. That pair cannot follow a Y that is
 cross-coupled to the other half's X, which moves by 0.16 V, so Y is held at VCM. The figures of
 the table are those of the generated files at the commit that holds this text.
 
@@ -248,5 +257,5 @@ Open points
   CM and MZ, and a tighter layout of GA, D2 and X would return most of the lost margin.
 - RZ of 67 to 85 kΩ and the large-signal copy error both come from Z devices without cascodes.
 - MRB runs at only 73 mV of VGS at ff, 125 °C and 1.08 V. MR is still 1.3 MΩ there, and the
-  operating point test holds GN within 1 mV of the bias diode at the three corners.
+  operating point test holds GN within 1 mV of the bias diode at rest, at the three corners.
 - The crossings have not been run on the port and transfer benches (``unbuilt:run:crossings``).

@@ -159,3 +159,92 @@ numbers that need no circuit were checked in ``tests/test_review_cases.py``.
        and by both DAC codes, and reports the worst error of all.
      - Not shown yet, because it needs the integrator. The rule is written into the pending
        swing bench (``unbuilt:bench:swing``).
+
+Review of the first CCII
+------------------------
+
+The drawn CCII (``doc/ccii.rst``) was reviewed against the plan and the specification by a
+reviewer who saw only those, the design note and the netlist, and showed each fault with its own
+ngspice runs on the schematic. Cin = 1 pF and Cint = Cin/c1 = 4 pF are assumed where it matters.
+The fixes belong to the sizing of the CCII, which is not built yet, so every row below is open
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The charge copied to Z depends on the voltage of Z, because MPZ and MNZ sit at another
+       VDS than MP and MN. A 1 pF transfer into X, read at Z 19.5 ns later with the leak before
+       it removed, gives a charge gain of 0.9859, 0.9984 and 1.0002 at Z = 0.4, 0.6 and 0.8 V
+       for 0.05 V per half at tt, and 0.9641, 0.9926 and 1.0089 for 0.2 V. The coefficient
+       moves by 1.4 to 2 % over the output range at small signals and 4.5 to 6.7 % at 0.2 V,
+       against the 1 % row.
+     - blocker
+     - Match the drain voltage of the Z devices to that of the X devices: longer output devices,
+       or cascoded Z outputs with a gate bias that fits the headroom (30 mV are left at ff,
+       125 °C and 1.08 V).
+     - ``benches/ccii_copy.sp``, a stretch row of 1 % on the spread, printed in CI.
+   * - 2
+     - RZ of 67 to 86 kΩ leaks 1 − p = T_Z/(RZ·Cint) = 0.065 a cycle at tt, a gain of 11.7 dB.
+       40 dB needs RZ ≥ 1.95 MΩ uncompensated. With Ccomp nulling the leak at tt, the corner
+       spread of 1/RZ (1.7 µS, against the 0.51 µS that 40 dB allows) leaves p ≥ 1 at slow_hot.
+     - blocker
+     - The output structure of row 1, which raises RZ as well. A shorter Z window helps only in
+       proportion.
+     - Stretch row ``ccii_rz_for_gain`` (RZ ≥ 1.95 MΩ) on the port bench, printed in CI.
+   * - 3
+     - The GN hold rectifies. Clocked at 25 MHz with a −0.2 V transfer every cycle, GN settles
+       45 mV above the bias diode at slow_hot (38 mV at tt), MN's current rises from 22 to
+       32 µA, the supply from 72 to 92 µA, RZ falls from 85.7 to 63.7 kΩ and the charge gain of
+       the half moves by 0.9 %. After power-up GN starts 110 to 170 mV high and is still 11 mV
+       off after 3 µs.
+     - major
+     - A symmetric hold: a switched refresh of GN to the bias diode in φ2, when X is autozeroed
+       anyway, or a complementary pair in place of MR.
+     - ``benches/ccii_hold.sp``, a stretch row of 1 mV on the GN shift, printed in CI.
+   * - 4
+     - The X loop has little phase margin with capacitive loads: 44.6° at tt and 34.0° at
+       fast_cold with 1 pF directly on X, 37.1° and 27.0° with 2 pF, 18.3° with X open at tt and
+       1.08 V, and about 10° less with 50 fF added on X, GA and D2 as the extraction adds. With
+       400 Ω in series the margin is 47 to 62°, so the transfer bench flatters the cell.
+     - major
+     - Compensate for an X load of 0 to 2 pF with no series resistance, and check it on the
+       extracted cell.
+     - ``benches/ccii_loop.sp``, a stretch row of 10 % overshoot, printed in CI.
+   * - 5
+     - Z-port current noise of 5.1 pA/√Hz white and 225 pA/√Hz at 1 kHz gives 716 µV per
+       sample differential from the white floor alone, 1.04 mV with the whole spectrum, against
+       the 150 µV row. In band the flicker noise of MPZ, MP, MNZ and MN dominates (453 µV
+       against 62 µV for the white floor). The Z devices run at gm/ID of about 12.
+     - major
+     - Z devices of their own with a larger area at a low gm/ID, which the shared-gate copies
+       do not allow; the sizer must count in-band 1/f noise too.
+     - ``benches/ccii_noise.sp``, a stretch row of 150 µV on the per-sample figure, printed in
+       CI.
+   * - 6
+     - The cell draws 73 µA at rest and 92 to 98 µA under one-sided traffic, so two CCIIs take
+       146 to 196 µA of the 260 µA budget before buffers, CMFB and clock drive.
+     - minor
+     - Part of the sizing; the supply row will hold it.
+     - Pending: the supply bench (``unbuilt:bench:supply``).
+   * - 7
+     - The design note claimed GN within 1 mV of the bias diode and a hold time constant without
+       saying that both hold at rest only, placed the Z mirrors in strong inversion, and gave an
+       X range that a 0.2 V transfer exceeds (0.42 to 0.79 V).
+     - minor
+     - The note now says so.
+     - ``doc/ccii.rst``.
+
+The reviewer also found an X offset of −0.6 mV, which the autozero in φ2 turns into about 1.6 fC
+a cycle at Z. Both halves see it in the same direction, so it is common mode (about 0.4 mV a
+cycle on 4 pF) for the CMFB to absorb, and mismatch between the halves turns part of it into a
+differential offset. Checked and found sound: the operating point at all eight corners and
+crossings (X offset −0.5 to −0.9 mV, every device saturated, MT the tightest with 73 mV over
+VDSAT at ss and −40 °C), the DC loop gain of 47 to 53 dB, the schematic settling with 400 Ω in
+series (0.13 % or less at 19.5 ns), the pair's input range with Y at VCM, and the area.
