@@ -253,9 +253,45 @@ swing bench must measure at ±0.4 V transfers (second plan review, case 3).
 Open points
 -----------
 
-- The X loop must settle to well under 0.1 % after extraction. The sizer sets the pair current,
-  CM and MZ, and a tighter layout of GA, D2 and X would return most of the lost margin.
-- RZ of 67 to 85 kΩ and the large-signal copy error both come from Z devices without cascodes.
-- MRB runs at only 73 mV of VGS at ff, 125 °C and 1.08 V. MR is still 1.3 MΩ there, and the
-  operating point test holds GN within 1 mV of the bias diode at rest, at the three corners.
-- The crossings have not been run on the port and transfer benches (``unbuilt:run:crossings``).
+The first cut was reviewed against the plan and the specification (``doc/design_review.rst``,
+"Review of the first CCII"). It settles the path from description to signed-off layout, but
+the cell is not yet fit for the integrator. Each fault now has a bench that ``signoff run``
+runs on the extracted cell at the three corners, with a stretch row that prints the miss, and a
+row in ``signoff/pending``.
+
+.. list-table:: Faults of the first cut, extracted, worst of tt, slow_hot and fast_cold
+   :header-rows: 1
+
+   * - Fault
+     - Bench
+     - Figure
+     - Target
+   * - charge gain depends on Z (no cascodes on MPZ and MNZ)
+     - ``ccii_copy``
+     - 6.2 % spread
+     - 1 %
+   * - RZ too low for the gain row
+     - ``ccii_ports``
+     - 66.7 kΩ
+     - 1.95 MΩ
+   * - GN pumped by one-sided traffic (60 cycles)
+     - ``ccii_hold``
+     - 26.4 mV
+     - 1 mV
+   * - X loop overshoot, X open or with 1 pF or 2 pF
+     - ``ccii_loop``
+     - 61 %
+     - 10 %
+   * - Z-port noise per sample, differential
+     - ``ccii_noise``
+     - 1.16 mV
+     - 150 µV (whole row)
+   * - charge transfer error at 19.5 ns
+     - ``ccii_transfer``
+     - 2.76 %
+     - 0.1 %
+
+The fixes go together: Z outputs whose drain voltage is held apart from X (cascodes or longer
+devices), Z devices sized apart from MP and MN for noise, a symmetric or switched hold for GN,
+and a compensation that holds for 0 to 2 pF on X after extraction, with a tighter layout of GA,
+D2 and X. The crossings have not been run on these benches (``unbuilt:run:crossings``).

@@ -39,8 +39,10 @@ First review
      - The noise model carries S_Z·T_Z/(2·α0²·Cin²); Z is connected only in the window φ1z;
        α0 and the mirror inversion level are sizing variables; the sizer prints the noise and
        area trade-off.
-     - Pending: the Z-port ``.noise`` bench against the hand calculation
-       (``unbuilt:bench:ccii_z_noise``) and the noise bench with and without the Z source.
+     - Partly: ``benches/ccii_noise.sp`` integrates the Z-port ``.noise`` over the Z window in
+       CI, and ``tests/test_benches.py`` checks it against the hand formula on a resistor of
+       known noise. Pending: the sizer's noise term against it
+       (``unbuilt:check:z_noise_model``) and the noise bench with and without the Z source.
    * - 3
      - A 0.4 % trim step forces 26 fF units; 841 units with the dummy ring fill 25,900 µm²
        before any transistor.
