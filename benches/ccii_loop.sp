@@ -8,7 +8,7 @@ ccii X loop overshoot after a small step on Y, X open and with 1 pF and 2 pF on 
 * 20 ns, because with 2 pF after extraction X still rings by about 0.5 % of
 * the step at 80 ns.
 
-.param vcm = {vdd/2}
+.param vcm = 0.6
 .param step = 5m
 
 vdd vdd 0 {vdd}

@@ -11,7 +11,7 @@ ccii Z-port current noise and the input-referred noise it leaves per sample
 * to the input through Cin = 1 pF (alpha0 taken as 1) and the differential
 * figure is sqrt(2) times one half's.
 
-.param vcm = {vdd/2}
+.param vcm = 0.6
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -7,7 +7,7 @@ ccii port parameters of the macromodel (beta0, alpha0, RX, CX, RZ, CZ)
 * frequency up to the loop crossover and never falls to RX / sqrt(2) in the
 * sweep, so CX is read as the susceptance of X at 2 GHz, past the crossover.
 
-.param vcm = {vdd/2}
+.param vcm = 0.6
 
 vdd vdd 0 {vdd}
 vss vss 0 0

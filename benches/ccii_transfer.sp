@@ -5,7 +5,7 @@ ccii charge transfer from a 1 pF input capacitor into X, read at Z
 * and its charge is integrated. The error is read 19.5 ns after the step,
 * against the charge at 60 ns.
 
-.param vcm = {vdd/2}
+.param vcm = 0.6
 
 vdd vdd 0 {vdd}
 vss vss 0 0
