@@ -165,9 +165,9 @@ numbers that need no circuit were checked in ``tests/test_review_cases.py``.
 Review of the first CCII
 ------------------------
 
-The drawn CCII (``doc/ccii.rst``) was reviewed against the plan and the specification by a
-reviewer who saw only those, the design note and the netlist, and showed each fault with its own
-ngspice runs on the schematic. Cin = 1 pF and Cint = Cin/c1 = 4 pF are assumed where it matters.
+The drawn CCII (``doc/ccii.rst``) was reviewed against the plan and the specification from
+those, the design note and the netlist alone, and each fault was shown with ngspice runs on the
+schematic. Cin = 1 pF and Cint = Cin/c1 = 4 pF are assumed where it matters.
 The fixes belong to the sizing of the CCII, which is not built yet, so every row below is open
 and stands in ``signoff/pending``.
 
@@ -243,7 +243,7 @@ and stands in ``signoff/pending``.
      - The note now says so.
      - ``doc/ccii.rst``.
 
-The reviewer also found an X offset of −0.6 mV, which the autozero in φ2 turns into about 1.6 fC
+The review also found an X offset of −0.6 mV, which the autozero in φ2 turns into about 1.6 fC
 a cycle at Z. Both halves see it in the same direction, so it is common mode (about 0.4 mV a
 cycle on 4 pF) for the CMFB to absorb, and mismatch between the halves turns part of it into a
 differential offset. Checked and found sound: the operating point at all eight corners and
