@@ -54,12 +54,6 @@ class Cap:
     w: float
     l: float
 
-    @property
-    def farads(self):
-        area = self.w * self.l * kit.CMIM_AREA_FF_UM2
-        fringe = 2 * (self.w + self.l) * kit.CMIM_FRINGE_FF_UM
-        return (area + fringe) * 1e-15
-
 
 @dataclass(frozen=True)
 class Cell:
@@ -74,16 +68,6 @@ class Cell:
                 if mos.name == name:
                     return group, mos
         raise KeyError(name)
-
-    def nets(self):
-        names = set(self.ports)
-        for group in self.groups:
-            names.update((group.source, group.bulk, group.dummy_gate))
-            for mos in group.devices:
-                names.update((mos.drain, mos.gate))
-        for cap in self.caps:
-            names.update((cap.plus, cap.minus))
-        return names
 
 
 def ccii():

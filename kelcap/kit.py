@@ -12,14 +12,9 @@ CMIM = "cap_cmim"
 
 MOS_LIB = "cornerMOSlv.lib"
 CAP_LIB = "cornerCAP.lib"
-RES_LIB = "cornerRES.lib"
 
 # drawn minimum length of the LV devices
 L_MIN = {NMOS: 0.13, PMOS: 0.13}
-
-# cap_cmim area and fringe capacitance at cap_typ
-CMIM_AREA_FF_UM2 = 1.5
-CMIM_FRINGE_FF_UM = 0.04
 
 # GDS layer (number, datatype)
 LAYERS = {
@@ -73,10 +68,6 @@ class Corner:
     @property
     def cap_section(self):
         return f"cap_{self.cap}"
-
-    @property
-    def res_section(self):
-        return f"res_{self.res}"
 
 
 CORNERS = {

@@ -6,7 +6,6 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import kit as kitmod
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:()]*)\s*=\s*({NUMBER})\s*$")
@@ -69,7 +68,3 @@ def figures(text, names=None):
         if missing:
             raise SpiceError(f"ngspice output lacks {', '.join(missing)}")
     return found
-
-
-def default_kit():
-    return kitmod.load()

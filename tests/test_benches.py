@@ -1,28 +1,12 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from kelcap import kit, spice
+from kelcap import spice
 
-ROOT = Path(__file__).parent.parent
-CASES = Path(__file__).parent / "cases"
+from benchrun import run_on_stand_in
+
 BOLTZMANN = 1.380649e-23
-
-
-def run_on_stand_in(bench, stand_in, params, folder):
-    """Runs a bench unchanged, with a stand-in ccii in place of the cell."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    loaded = kit.load()
-    corner = kit.corner("tt")
-    deck = "\n".join([
-        lines[0],
-        spice.header(loaded, corner),
-        *(f".param {name}={value}" for name, value in params.items()),
-        (CASES / stand_in).read_text(),
-        *lines[1:],
-    ])
-    return spice.run(deck, loaded, folder=folder), corner
 
 
 # loop bench: X on the capacitor of a series RLC, so every load adds damping

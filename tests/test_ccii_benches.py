@@ -1,22 +1,15 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from kelcap import kit, spice
+from kelcap import spice
 
-ROOT = Path(__file__).parent.parent
-MACROMODEL = (Path(__file__).parent / "cases" / "ccii_macromodel.spice").read_text()
+from benchrun import run_on_stand_in
 
 
 def run_bench(name, tmp_path, **values):
-    """Runs a bench on the macromodel with the given port values."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    params = " ".join(f"{key}={value}" for key, value in values.items())
-    stand_in = MACROMODEL.replace("beta=1 alpha=1 rx=300 cx=80f rz=200k cz=20f", params)
-    loaded = kit.load()
-    deck = "\n".join([lines[0], spice.header(loaded, kit.corner("tt")), stand_in, *lines[1:]])
-    return spice.figures(spice.run(deck, loaded, folder=tmp_path))
+    text, _ = run_on_stand_in(f"{name}.sp", "ccii_macromodel.spice", values, tmp_path)
+    return spice.figures(text)
 
 
 PORTS = dict(beta=0.95, alpha=0.97, rx=300, cx="80f", rz="200k", cz="20f")

@@ -1,6 +1,7 @@
 * CCII macromodel of the CCII thesis (section 3.3.2.1) with known port values,
 * a stand-in for the transistor cell when the benches are tested
-.subckt ccii X Y Z IBIAS VDD VSS beta=1 alpha=1 rx=300 cx=80f rz=200k cz=20f
+* port values come from .param lines: beta, alpha, rx, cx, rz, cz
+.subckt ccii X Y Z IBIAS VDD VSS
 ry Y 0 1e12
 rbias IBIAS VSS 10k
 ebuf xi 0 Y 0 {beta}
