@@ -40,6 +40,7 @@ OPVARS = {
     # small-signal capacitances an ac run sees are sums
     "CGG": ("cgg", "cgsol", "cgdol"),
     "CGD": ("cgd", "cgdol"),
+    "CGB": ("cgb",),
     "CDD": ("cdd", "cgdol", "cjd"),
     "STH": ("sid",),
     "SFL": ("sfl",),
@@ -236,11 +237,11 @@ def check_table(data, where):
             raise GmidError(f"{where}: no {key}")
 
 
-def read_arrays(path, what="device table"):
+def read_arrays(path, what="device table", command="python3 -m kelcap.gmid"):
     """Every array of an .npz; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
-        raise GmidError(f"no {what} {path}; run make tables")
+        raise GmidError(f"no {what} {path}; run {command}")
     try:
         with np.load(path, allow_pickle=False) as archive:
             return {key: archive[key] for key in archive.files}
@@ -287,7 +288,9 @@ def spline(grid, values):
     by_value = PchipInterpolator(grid, values, axis=-1)
 
     def evaluate(x):
-        return np.where(positive, np.exp(by_log(x)), by_value(x))
+        # the choice of each line, broadcast over the points of x
+        chosen = np.reshape(positive, np.shape(positive) + (1,) * np.ndim(x))
+        return np.where(chosen, np.exp(by_log(x)), by_value(x))
 
     return evaluate
 

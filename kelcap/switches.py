@@ -21,12 +21,17 @@ LENGTH = kitmod.L_MIN[kitmod.NMOS]
 FINGER_WIDTHS = (0.5, 1.0, 2.0)
 VOLTAGE_STEP = 0.025
 VOLTAGES = tuple(round(VOLTAGE_STEP * step, 3) for step in range(49))
+# With an even finger count the drain side holds the inner diffusions and the
+# source side the two outer ones, so the two ends of a gate load their nodes
+# differently.
 QUANTITIES = {
     "G": ("gds",),
     "CGG": ("cgg", "cgsol", "cgdol"),
     "CDD": ("cdd", "cgdol", "cjd"),
+    "CSS": ("css", "cgsol", "cjs"),
 }
-ENDS = ("CGG", "CDD")
+ENDS = ("CGG", "CDD", "CSS")
+SIDES = {"drain": "CDD", "source": "CSS"}
 
 # sizes the integrator's switches are chosen from: finger width, NMOS and PMOS fingers
 SIZES = tuple(
@@ -195,12 +200,14 @@ class SwitchTable:
         return (count * self.value(f"{kind}_CGG", gate.finger_w, middle)
                 + self.value(f"{kind}_CGG_END", gate.finger_w, middle))
 
-    def node_capacitance(self, gate, voltage):
+    def node_capacitance(self, gate, voltage, side="drain"):
         """Capacitance that one channel end of the closed gate adds to its node."""
+        if side not in SIDES:
+            raise gmid.GmidError(f"a switch end is 'drain' or 'source', not {side!r}")
         total = 0.0
         for kind, count in (("NMOS", gate.nmos), ("PMOS", gate.pmos)):
-            total += count * self.value(f"{kind}_CDD", gate.finger_w, voltage)
-            total += self.value(f"{kind}_CDD_END", gate.finger_w, voltage)
+            total += count * self.value(f"{kind}_{SIDES[side]}", gate.finger_w, voltage)
+            total += self.value(f"{kind}_{SIDES[side]}_END", gate.finger_w, voltage)
         return total
 
     def worst_resistance(self, gate, low, high, points=81):
@@ -214,7 +221,7 @@ class SwitchTable:
 def load(corner_name, folder=gmid.DATA):
     kitmod.corner(corner_name)
     path = Path(folder) / file_name(corner_name)
-    return SwitchTable(gmid.read_arrays(path, "switch table"), path)
+    return SwitchTable(gmid.read_arrays(path, "switch table", "python3 -m kelcap.switches"), path)
 
 
 def main(argv=None):
