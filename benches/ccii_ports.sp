@@ -6,6 +6,8 @@ ccii port parameters of the macromodel (beta0, alpha0, RX, CX, RZ, CZ)
 * the Z impedance, CZ = 1 / (2 pi RZ f3dB). The X impedance rises with
 * frequency up to the loop crossover and never falls to RX / sqrt(2) in the
 * sweep, so CX is read as the susceptance of X at 2 GHz, past the crossover.
+* CY is the susceptance of Y at 1 MHz. The bandwidths of beta and alpha are
+* their first falls to 1/sqrt(2) of the 1 MHz value, past any peaking.
 
 .param vcm = 0.6
 
@@ -42,22 +44,35 @@ let beta = mag(v(xa))
 let alpha = real(-i(vzb))
 let zx = mag(v(xb))
 let zz = mag(v(zc))
+let alpha_mag = mag(-i(vzb))
+let by = imag(-i(vya)) / (2 * pi * frequency)
 meas ac beta_1m find beta at=1e6
 meas ac alpha_1m find alpha at=1e6
 meas ac zx_1m find zx at=1e6
 meas ac zz_1m find zz at=1e6
+meas ac by_1m find by at=1e6
 let zz_level = zz_1m / sqrt(2)
 let bx = imag(1 / v(xb)) / (2 * pi * frequency)
 meas ac bx_2g find bx at=2e9
 meas ac fz when zz=zz_level fall=1
+let beta_level = abs(beta_1m) / sqrt(2)
+let alpha_level = abs(alpha_1m) / sqrt(2)
+meas ac fb when beta=beta_level fall=1
+meas ac fa when alpha_mag=alpha_level fall=1
 meas ac rx_peak max zx from=1e6 to=20e9
 let cz_ff = 1e15 / (2 * pi * zz_1m * fz)
 let cx_ff = bx_2g * 1e15
+let cy_ff = by_1m * 1e15
+let f_beta_mhz = fb / 1e6
+let f_alpha_mhz = fa / 1e6
 echo "beta0 = $&beta_1m"
 echo "alpha0 = $&alpha_1m"
 echo "rx = $&zx_1m"
 echo "cx_ff = $&cx_ff"
 echo "rz = $&zz_1m"
 echo "cz_ff = $&cz_ff"
+echo "cy_ff = $&cy_ff"
+echo "f_beta_mhz = $&f_beta_mhz"
+echo "f_alpha_mhz = $&f_alpha_mhz"
 .endc
 .end

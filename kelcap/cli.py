@@ -7,6 +7,9 @@ STEPS = {
     "netlist": "kelcap.netlist",
     "layout": "kelcap.layout",
     "headroom": "kelcap.headroom",
+    "tables": "kelcap.gmid",
+    "switches": "kelcap.switches",
+    "ports": "kelcap.ports",
 }
 
 
