@@ -14,9 +14,19 @@ build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py
 build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py)
 	$(PYTHON) -m kelcap.layout $* --out build/gds
 
-# committed table, regenerated here and compared in CI
+# committed tables and documents, regenerated here and compared in CI
 headroom:
 	$(PYTHON) -m kelcap.headroom
+
+tables:
+	$(PYTHON) -m kelcap.gmid
+	$(PYTHON) -m kelcap.switches
+
+devices:
+	$(PYTHON) -m kelcap.devices
+
+ports:
+	$(PYTHON) -m kelcap.ports
 
 setup:
 	apt-get update -qq
@@ -32,4 +42,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts headroom setup test signoff clean
+.PHONY: all netlists layouts headroom tables devices ports setup test signoff clean

@@ -50,6 +50,7 @@ xz600_minus50 z_z600_minus50 vdd vss transfer step = -0.05
 xz800_minus50 z_z800_minus50 vdd vss transfer step = -0.05
 
 .control
+set num_threads=1
 tran 0.05n 25n
 
 let step_plus200 = 0.2

@@ -29,6 +29,7 @@ szero x far phase2 0 switch
 cin plate far 1p
 
 .control
+set num_threads=1
 * The shift builds up with a time constant of about ten cycles, so 60 cycles
 * land within 1 % of where it settles. A 0.5 ns step moves the figures by
 * under 0.3 % against 0.1 ns and keeps the extracted run near 25 s.

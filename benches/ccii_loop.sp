@@ -31,6 +31,7 @@ xc xc y z ibc vdd vss ccii
 cc xc 0 2p
 
 .control
+set num_threads=1
 tran 20p 100n
 meas tran xa_start find v(xa) at=5n
 meas tran xa_peak max v(xa) from=5n to=100n

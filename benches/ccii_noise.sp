@@ -31,6 +31,7 @@ hz zs 0 vsense 1
 xdut x y z ibias vdd vss ccii
 
 .control
+set num_threads=1
 let tz = 19.5e-9
 let cin = 1e-12
 

@@ -36,6 +36,7 @@ izc 0 zc dc 0 ac 1
 xc xc yc zc ibc vdd vss ccii
 
 .control
+set num_threads=1
 op
 let power_uw = v(vdd) * -i(vdd) / 3 * 1e6
 echo "power_uw = $&power_uw"

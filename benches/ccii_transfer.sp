@@ -18,6 +18,7 @@ cin a x 1p
 xdut x y z ibias vdd vss ccii
 
 .control
+set num_threads=1
 tran 0.02n 60n
 let qz = integ(i(vz))
 meas tran q_read find qz at=29.5n

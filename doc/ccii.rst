@@ -211,6 +211,108 @@ the Z headroom that the table leaves (150 to 210 mV at the three corners, 30 mV 
 gain row will show whether the sizer must lengthen the Z devices or add cascodes. The extraction
 adds about 260 fF of wiring in all, 30 fF of it on Z and about 50 fF each on X, GA and D2.
 
+Port equations
+--------------
+
+``kelcap.ccii`` computes the same figures from the device tables, so the sizer can ask for them
+without a simulation. It first solves the operating point of the cell from the tables: MB carries
+IBIAS plus the feed of the hold branch, MN and MP carry the same current because X carries none,
+and the pair, its mirror and the tail must agree on the currents at IBIAS, X, D2, TAIL and VR.
+Each device then enters a nodal admittance matrix with its gm, gmb and gds and its capacitances
+CGD, CGB, CGG and CDD, together with CC and CM. The matrix is solved for the three copies of the
+port bench, at the frequencies the bench reads (``python3 -m kelcap ports`` prints both). The
+body effect enters through the pair, whose source sits on TAIL, and through MZ, MR and MRB.
+
+.. list-table:: Port figures from the tables and from the schematic port bench
+   (``python3 -m kelcap ports``)
+   :header-rows: 1
+
+   * - Figure
+     - tt tables
+     - tt bench
+     - slow_hot tables
+     - slow_hot bench
+     - fast_cold tables
+     - fast_cold bench
+   * - β0
+     - 0.99940
+     - 0.99939
+     - 0.99940
+     - 0.99938
+     - 0.99936
+     - 0.99936
+   * - α0
+     - 0.99876
+     - 0.99876
+     - 0.99821
+     - 0.99822
+     - 0.99898
+     - 0.99897
+   * - RX (Ω)
+     - 141.0
+     - 141.2
+     - 203.8
+     - 203.7
+     - 114.1
+     - 114.5
+   * - CX (fF)
+     - 30.3
+     - 34.7
+     - 31.3
+     - 35.9
+     - 30.2
+     - 34.5
+   * - RZ (kΩ)
+     - 74.6
+     - 74.6
+     - 85.6
+     - 85.6
+     - 66.7
+     - 66.8
+   * - CZ (fF)
+     - 8.60
+     - 8.49
+     - 8.28
+     - 8.11
+     - 8.84
+     - 8.76
+   * - CY (fF)
+     - 17.80
+     - 17.81
+     - 17.77
+     - 17.77
+     - 18.04
+     - 18.06
+   * - β −3 dB (MHz)
+     - 191
+     - 193
+     - 608
+     - 741
+     - 255
+     - 268
+   * - α −3 dB (MHz)
+     - 1222
+     - 1202
+     - 994
+     - 967
+     - 1397
+     - 1392
+
+At the three corners RX, RZ, CY and CZ agree within 2.2 %, and 1 − α0 and 1 − β0 within
+0.4 % and 3.4 %. CX reads 12 to 13 % low, because the model holds reciprocal capacitances only
+and leaves out the dummy fingers on X. A probe with PSP's full charge matrix of every device in
+the same nodal model raised CX to 31.7 fF at tt. The bandwidth of β reads up to 18 % low at
+slow_hot, where the X loop's peaking shapes the response. At the five crossings the same command
+gives CX 12 to 14 % low, the β bandwidth 2 to 18 % low, CZ and the α bandwidth up to 4.6 % high
+and the rest within 3 %. ``tests/test_ccii_ports.py`` holds the tt column against the bench with
+the tolerances it states.
+
+The CCII's Y to X path is also the unity buffer of the plan, so ``ccii.buffer_gain`` gives κ0 at
+DC and Cbuf as the Y input capacitance. At DC the hold network keeps GN still and only MP answers,
+so κ0 (0.99865 at tt) lies below the 1 MHz β0. The macromodel of the CCII thesis (section 3.3.2.1,
+eq. 3.32) takes these figures, with ωβ = 1/(RX·CX) (eq. 3.34), and ``ccii.class_a_matrix`` gives
+the class-A matrix of eq. 3.9 for comparison with the thesis's analysis.
+
 Charge transfer
 ---------------
 

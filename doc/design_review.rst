@@ -66,8 +66,11 @@ First review
      - major
      - Switch on-resistance from a table at the real node voltage and corner, the buffer pole
        and a slewing reserve in the settling model; switch widths are sizing variables.
-     - Pending: the switch table (``unbuilt:flow:tables``) and the test of the predicted error
-       against the schematic step bench.
+     - Partly: ``make tables`` writes the transmission-gate tables (on-conductance and
+       capacitances per finger against node voltage, at every corner and crossing), and
+       ``tests/test_switches.py`` checks the resistance at 0.3 V and 0.9 V against an operating
+       point with 1 µA forced through the gate. Pending: the test of the predicted error against
+       the schematic step bench, with the sizer (``unbuilt:flow:sizing``).
    * - 6
      - Switch and inverter gate charge, about 65 µA, was left out of the supply budget.
      - major
@@ -81,7 +84,10 @@ First review
        width from the same description as the layout.
      - Covered for the drawn cells: ``tests/test_fingers.py`` compares the finger census of the
        netlist with the gates drawn in the GDS and fails on a case netlisted with other fingers.
-       The look-up against an operating point waits for the device tables.
+       ``tests/test_gmid.py`` compares every table look-up of the drawn CCII's devices with a
+       direct operating point within 2 % (one listed miss, ``open:test:gmid_mr_cdd``), and shows
+       that a device netlisted with other fingers at the same total width misses the drawn table
+       (M1 as two 8 µm fingers: ID 45 % low).
    * - 8
      - The noise bench took the increment at INT but the coefficient at OUT, overstating input
        noise by 1/κ0.

@@ -9,6 +9,7 @@ STEPS = {
     "headroom": "kelcap.headroom",
     "tables": "kelcap.gmid",
     "switches": "kelcap.switches",
+    "devices": "kelcap.devices",
     "ports": "kelcap.ports",
 }
 

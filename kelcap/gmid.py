@@ -267,7 +267,11 @@ def load(device, finger_w, corner_name, folder=DATA):
             f"no table of {device} with {finger_w} um fingers at {corner_name} ({path.name}); "
             f"tables exist for the drawn finger widths: {known}"
         )
-    return Table(read(path), path)
+    table = Table(read(path), path)
+    if table.device != device or table.corner != corner_name or not np.isclose(table.finger_w, finger_w):
+        raise GmidError(f"{path} holds {table.device} with {table.finger_w} um fingers at {table.corner}, "
+                        f"not {device} with {finger_w} um fingers at {corner_name}")
+    return table
 
 
 def for_device(group, corner_name, folder=DATA):

@@ -32,7 +32,9 @@ def run(deck, kit, folder=None, timeout=300):
     owned = folder is None
     work = Path(tempfile.mkdtemp(prefix="kelcap-spice-")) if owned else Path(folder)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit, work / ".spiceinit")
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, so the
+    # copy beside the deck asks for one
+    (work / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
     (work / "deck.sp").write_text(deck)
     try:
         proc = subprocess.run(

@@ -172,6 +172,7 @@ class SwitchTable:
         self.data = data
         self.corner = str(data["CORNER"])
         self.vdd = float(data["VDD"])
+        self._splines = {}
 
     def column(self, finger_w):
         found = np.flatnonzero(np.isclose(self.widths, finger_w, rtol=0, atol=1e-6))
@@ -183,8 +184,10 @@ class SwitchTable:
     def value(self, key, finger_w, voltage):
         if not self.voltages[0] <= voltage <= min(self.voltages[-1], self.vdd) + 1e-9:
             raise gmid.GmidError(f"switch node voltage {voltage} V is outside 0 to {self.vdd} V at {self.corner}")
-        values = self.data[key][self.column(finger_w)]
-        return float(gmid.spline(self.voltages, values)(voltage))
+        column = self.column(finger_w)
+        if (key, column) not in self._splines:
+            self._splines[key, column] = gmid.spline(self.voltages, self.data[key][column])
+        return float(self._splines[key, column](voltage))
 
     def conductance(self, gate, voltage):
         return (gate.nmos * self.value("NMOS_G", gate.finger_w, voltage)
@@ -221,7 +224,10 @@ class SwitchTable:
 def load(corner_name, folder=gmid.DATA):
     kitmod.corner(corner_name)
     path = Path(folder) / file_name(corner_name)
-    return SwitchTable(gmid.read_arrays(path, "switch table", "python3 -m kelcap.switches"), path)
+    table = SwitchTable(gmid.read_arrays(path, "switch table", "python3 -m kelcap.switches"), path)
+    if table.corner != corner_name:
+        raise gmid.GmidError(f"{path} holds the switch table of {table.corner}, not {corner_name}")
+    return table
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import shutil
 import zipfile
 from pathlib import Path
 
@@ -511,3 +512,24 @@ def test_lookup_gives_the_grid_values(table):
 
     line = lookup.look_up("ID", L=LENGTH, VDS=0.6, VSB=0.2)
     assert np.allclose(line, data["ID"][3, :, 9, 1], rtol=1e-6, atol=0)
+
+
+# why operating points use our interpolation and not pygmid's
+
+def test_weak_inversion_between_grid_points(table):
+    vgs, vds, length = 0.275, 0.6, 0.5
+    body = source_lines("w", kit.NMOS, vgs, vds, 0.0) + [instance_line("w", kit.NMOS, 0.5, 2, length)]
+    direct = totals(operating_points(body, {"w": f"xw.n{kit.NMOS}"})["w"])["ID"] / 2
+    ours = table.point(length, vgs, vds, 0.0)["ID"]
+    linear = float(table.lookup().look_up("ID", VGS=vgs, L=length, VDS=vds, VSB=0.0))
+    assert ours == pytest.approx(direct, rel=0.01)
+    assert abs(linear / direct - 1) > 0.1, f"pygmid's linear look-up misses by {linear / direct - 1:+.1%}"
+
+
+def test_table_under_another_name_fails(tmp_path):
+    shutil.copy(gmid.DATA / gmid.file_name(kit.NMOS, 0.5, "tt"), tmp_path / gmid.file_name(kit.NMOS, 2.0, "tt"))
+    with pytest.raises(gmid.GmidError, match="holds sg13_lv_nmos with 0.5 um fingers at tt"):
+        gmid.load(kit.NMOS, 2.0, "tt", tmp_path)
+    shutil.copy(gmid.DATA / gmid.file_name(kit.NMOS, 0.5, "tt"), tmp_path / gmid.file_name(kit.NMOS, 0.5, "slow_hot"))
+    with pytest.raises(gmid.GmidError, match="at tt, not"):
+        gmid.load(kit.NMOS, 0.5, "slow_hot", tmp_path)

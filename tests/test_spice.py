@@ -26,3 +26,9 @@ def test_plain_deck_runs(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     values = spice.figures(spice.run(deck, kit.load(), folder=tmp_path), ["v(b)"])
     assert values["v(b)"] == pytest.approx(0.75)
+
+
+def test_run_asks_ngspice_for_one_thread(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    spice.run(deck, kit.load(), folder=tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-1] == "set num_threads=1"

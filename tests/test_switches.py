@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -175,3 +176,9 @@ def test_incomplete_switch_table_fails(tmp_path, case):
     gmid.save(data, tmp_path / switches.file_name("tt"))
     with pytest.raises(gmid.GmidError, match=message):
         switches.load("tt", folder=tmp_path)
+
+
+def test_switch_table_under_another_name_fails(tmp_path):
+    shutil.copy(gmid.DATA / switches.file_name("tt"), tmp_path / switches.file_name("slow_hot"))
+    with pytest.raises(gmid.GmidError, match="holds the switch table of tt"):
+        switches.load("slow_hot", tmp_path)

@@ -24,7 +24,8 @@ holds `ihp-sg13g2`.
 
 | Tool | Used for |
 |---|---|
-| ngspice with the kit's OSDI models | operating points, the headroom table, benches |
+| ngspice with the kit's OSDI models | operating points, device and switch tables, the headroom table, benches |
+| pygmid, SciPy, Matplotlib | gm/ID charts on the device tables, interpolation and solving, plots |
 | KLayout Python module (`klayout.db`) | drawing the layouts |
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and netgen, RC extraction, benches on the extracted netlists |
 
@@ -36,19 +37,47 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Step | Command | Writes |
 |---|---|---|
 | Headroom table | `make headroom` | `doc/headroom.csv`, `doc/headroom.rst` (committed, generated) |
+| Device and switch tables | `make tables` | `data/gmid/*.npz` (committed, generated) |
+| Self-gain chart, switch table | `make devices` | `doc/gmid/` (committed, generated) |
+| CCII port parameters | `make ports` | printed: the tables' figures beside the schematic port bench at tt, slow_hot and fast_cold |
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
 
-`make` builds netlists and layouts. `python3 -m kelcap.fingers NETLIST GDS` compares the fingers
+`make` builds netlists and layouts. CI runs every generator of a committed file and fails when
+the file it writes differs from the committed one. `python3 -m kelcap.fingers NETLIST GDS` compares the fingers
 of a netlist with the gates of a layout by device kind, finger width and length.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
-| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom |
+| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom, device and switch tables, CCII port equations |
+| `data/gmid/` | device and switch tables |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
 | `doc/` | design notes and the review table |
+
+## Device tables
+
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the finger width of every drawn
+device group and at the three corners and five crossings, and stores one table per device, finger
+width and corner in `data/gmid/`. Each length is swept with two and with four fingers. The
+tables keep the difference per finger, plus the fringe part of the overlap capacitances, which
+does not grow with the finger count. So a look-up scaled to any even finger count matches the
+netlisted device, and a device netlisted with other fingers has no table. The transmission-gate
+tables hold the on-conductance and capacitances per finger of both devices against the node
+voltage. On this machine (8 cores, two workers) `make tables` takes about 40 s for 48 ngspice runs
+(40 device tables, 8 switch tables), and the tables take about 19 MB.
+
+The tables use pygmid's layout (axes L, VGS, VDS, VSB, one array per quantity), and
+`Table.lookup()` hands them to pygmid's `Lookup` for gm/ID charts. Operating-point look-ups use
+our own interpolation in `kelcap.gmid`. pygmid interpolates linearly between grid points and
+extrapolates past the grid without a word. On our 50 mV VGS grid a linear step misses the drain
+current of a weakly inverted NMOS (L = 0.5 um, VGS = 0.275 V) by 14 %, while pchip on the logarithm
+of each quantity stays within 1 % (`test_weak_inversion_between_grid_points`). Our look-ups take
+lengths only at table values and fail outside the table.
+
+`make ports` prints the CCII's port parameters from the tables beside the schematic port bench;
+`doc/ccii.rst` gives the comparison.
