@@ -120,22 +120,26 @@ def sweep_deck(device, finger_w, corner, kit):
     return "\n".join(lines), names
 
 
-def read_sweep(path, names):
-    """Columns of one wrdata file by vector name; a missing or short column fails."""
+def read_wrdata(path, names, count):
+    """Scale and vector columns of one wrdata file; other vectors or another row count fail."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise GmidError(f"cannot read sweep output {path}: {error}") from None
-    if header[1:] != names or rows.shape[1] != len(names) + 1:
-        raise GmidError(f"sweep output {path} does not hold the saved vectors")
+    if header[1:] != names or rows.shape != (count, len(names) + 1):
+        raise GmidError(f"sweep output {path} does not hold {count} rows of the saved vectors")
+    return rows[:, 0], rows[:, 1:]
+
+
+def read_sweep(path, names):
+    """Columns of one device sweep by vector name, indexed [VDS, VGS]."""
     vgs_steps = round(VGS[-1] / SWEEP_STEP) + 1
     vds_steps = round(VDS[-1] / SWEEP_STEP) + 1
-    if rows.shape[0] != vgs_steps * vds_steps:
-        raise GmidError(f"sweep output {path} has {rows.shape[0]} rows, expected {vgs_steps * vds_steps}")
+    _, values = read_wrdata(path, names, vgs_steps * vds_steps)
     # the inner sweep is VGS
-    columns = rows[:, 1:].reshape(vds_steps, vgs_steps, len(names))
+    columns = values.reshape(vds_steps, vgs_steps, len(names))
     return {name: columns[:, :, index] for index, name in enumerate(names)}
 
 

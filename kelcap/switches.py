@@ -71,17 +71,10 @@ def sweep_deck(corner, kit):
 
 
 def read_sweep(path, names):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise gmid.GmidError(f"cannot read switch sweep {path}: {error}") from None
-    if header[1:] != names or rows.shape != (len(VOLTAGES), len(names) + 1):
-        raise gmid.GmidError(f"switch sweep {path} does not hold {len(VOLTAGES)} rows of the saved vectors")
-    if not np.allclose(rows[:, 0], VOLTAGES, atol=1e-9):
+    scale, values = gmid.read_wrdata(path, names, len(VOLTAGES))
+    if not np.allclose(scale, VOLTAGES, atol=1e-9):
         raise gmid.GmidError(f"switch sweep {path} is not on the voltage grid")
-    return {name: rows[:, index + 1] for index, name in enumerate(names)}
+    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 def sweep(corner, kit):

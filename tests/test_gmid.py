@@ -533,3 +533,38 @@ def test_table_under_another_name_fails(tmp_path):
     shutil.copy(gmid.DATA / gmid.file_name(kit.NMOS, 0.5, "tt"), tmp_path / gmid.file_name(kit.NMOS, 0.5, "slow_hot"))
     with pytest.raises(gmid.GmidError, match="at tt, not"):
         gmid.load(kit.NMOS, 0.5, "slow_hot", tmp_path)
+
+
+# sweep output
+
+WRDATA_NAMES = ["@n.xm0.nsg13_lv_nmos[ids]", "@n.xm0.nsg13_lv_nmos[gm]"]
+
+
+def wrdata(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+    return path
+
+
+def test_wrdata_reads_scale_and_columns(tmp_path):
+    path = wrdata(tmp_path / "a.txt", ["v-sweep", *WRDATA_NAMES], [["0", "1e-6", "2e-5"], ["0.05", "2e-6", "3e-5"]])
+    scale, values = gmid.read_wrdata(path, WRDATA_NAMES, 2)
+    assert list(scale) == [0.0, 0.05]
+    assert values[1, 1] == pytest.approx(3e-5)
+
+
+@pytest.mark.parametrize("header, rows", [
+    (["v-sweep", WRDATA_NAMES[1], WRDATA_NAMES[0]], [["0", "1", "2"], ["1", "1", "2"]]),
+    (["v-sweep", WRDATA_NAMES[0]], [["0", "1"], ["1", "1"]]),
+    (["v-sweep", *WRDATA_NAMES], [["0", "1", "2"]]),
+    (["v-sweep", *WRDATA_NAMES], [["0", "1", "2"], ["1", "1.2.3", "2"]]),
+    (["v-sweep", *WRDATA_NAMES], [["0", "1", "2"], ["1", "1"]]),
+], ids=["swapped", "missing", "short", "garbled", "ragged"])
+def test_bad_wrdata_fails(tmp_path, header, rows):
+    path = wrdata(tmp_path / "a.txt", header, rows)
+    with pytest.raises(gmid.GmidError):
+        gmid.read_wrdata(path, WRDATA_NAMES, 2)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(gmid.GmidError):
+        gmid.read_wrdata(tmp_path / "none.txt", WRDATA_NAMES, 2)
