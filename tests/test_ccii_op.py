@@ -1,6 +1,8 @@
 import pytest
 
-from kelcap import cells, kit, netlist, spice
+from kelcap import kit, spice
+
+from benchrun import ccii_at_rest
 
 
 def operating_point(corner_name):
@@ -9,14 +11,7 @@ def operating_point(corner_name):
     deck = "\n".join([
         "ccii operating point",
         spice.header(loaded, corner),
-        netlist.subckt(cells.ccii()),
-        f"vdd vdd 0 {corner.vdd}",
-        "vss vss 0 0",
-        "ib vdd ibias 10u",
-        "vy y 0 0.6",
-        "vz z 0 0.6",
-        "cx x 0 1p",
-        "xd x y z ibias vdd vss ccii",
+        *ccii_at_rest(corner),
         ".control",
         "op",
         "let idd = -i(vdd)",

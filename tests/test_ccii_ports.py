@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from kelcap import ccii, cells, kit, netlist, ports, spice
+from kelcap import ccii, cells, kit, ports, spice
+
+from benchrun import ccii_at_rest
 
 
 @pytest.fixture(scope="module")
@@ -58,15 +60,13 @@ def test_tolerances_catch_a_factor_of_two(model, bench):
 # operating point against a direct op of the netlisted cell
 
 @pytest.fixture(scope="module")
-def direct_op(cell):
+def direct_op():
     loaded = kit.load()
     probes = ["x", "ibias", "xd.ga", "xd.d2", "xd.tail", "xd.vr"]
     deck = "\n".join([
         "ccii operating point",
         spice.header(loaded, kit.corner("tt")),
-        netlist.subckt(cell),
-        "vdd vdd 0 1.2", "vss vss 0 0", "ib vdd ibias 10u", "vy y 0 0.6", "vz z 0 0.6",
-        "xd x y z ibias vdd vss ccii",
+        *ccii_at_rest(kit.corner("tt"), x_load=None),
         ".control", "op",
         *(f'echo "{name} = $&v({name})"' for name in probes),
         ".endc", ".end",
@@ -94,9 +94,7 @@ def test_buffer_gain_against_dc_slope(cell):
     deck = "\n".join([
         "ccii as a buffer",
         spice.header(loaded, kit.corner("tt")),
-        netlist.subckt(cell),
-        "vdd vdd 0 1.2", "vss vss 0 0", "ib vdd ibias 10u", "vy y 0 0.6", "vz z 0 0.6",
-        "xd x y z ibias vdd vss ccii",
+        *ccii_at_rest(kit.corner("tt"), x_load=None),
         ".control",
         "dc vy 0.599 0.601 0.002",
         "let slope = (v(x)[1] - v(x)[0]) / 0.002",

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kelcap import cells, gmid, kit, netlist, spice
+from kelcap import cells, gmid, kit, spice
+
+from benchrun import ccii_at_rest
 
 CASES = Path(__file__).parent / "cases" / "gmid"
 TOLERANCE = 0.02
@@ -78,16 +80,7 @@ def over(found, tolerance=TOLERANCE):
 @pytest.fixture(scope="module")
 def ccii_op():
     corner = kit.corner("tt")
-    body = [
-        netlist.subckt(CELL),
-        f"vdd vdd 0 {corner.vdd}",
-        "vss vss 0 0",
-        "ib vdd ibias 10u",
-        "vy y 0 0.6",
-        "vz z 0 0.6",
-        "cx x 0 1p",
-        "xd x y z ibias vdd vss ccii",
-    ]
+    body = ccii_at_rest(corner)
     probes = {}
     for group in CELL.groups:
         for mos in group.devices:
