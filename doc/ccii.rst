@@ -144,7 +144,12 @@ an ac current into X, RZ and CZ with an ac current into Z, which is held at VCM 
 Low-frequency values are read at 1 MHz, above the corner of the GN hold network. The X impedance
 rises with frequency up to the crossover of the X loop (extracted, it peaks at 4.8 to 10.8 kΩ
 between 280 and 360 MHz) and never falls to RX/√2 within the sweep, so the thesis's −3 dB rule gives no CX. We
-read CX as the susceptance of X at 2 GHz instead, past the crossover.
+read CX as the susceptance of X at 2 GHz instead, past the crossover. CY is the susceptance of Y
+at 1 MHz, and the bandwidths of β and α are their first falls to 1/√2 of the 1 MHz value. Those
+three have stretch rows against the thesis's values too (``ccii_cy``, ``ccii_f_beta``,
+``ccii_f_alpha``). After extraction CY is 27.8 to 28.0 fF, the β bandwidth 306 to 315 MHz and
+the α bandwidth 481 to 711 MHz (``signoff run signoff/integrator.toml``), against 25 fF,
+1.91 GHz and 0.86 GHz.
 
 The extracted figures come from ``signoff run signoff/integrator.toml`` (Magic RC extraction),
 the schematic ones from ``signoff sim signoff/integrator.toml ccii_ports --schematic`` at each

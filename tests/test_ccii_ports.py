@@ -151,3 +151,19 @@ def test_first_fall_is_the_earlier_of_two():
 def test_response_that_never_falls_fails():
     with pytest.raises(ccii.PortError):
         ccii.first_fall(np.array([1e6, 1e7]), np.array([1.0, 0.9]), 0.5)
+
+
+# cap_cmim against the kit's model at every cap corner
+
+@pytest.mark.parametrize("corner_name", ["tt", "slow_hot", "fast_cold"])
+def test_cap_cmim_against_kit_model(corner_name):
+    loaded = kit.load()
+    corner = kit.corner(corner_name)
+    deck = "\n".join([
+        "cap_cmim", spice.header(loaded, corner),
+        "vt top 0 dc 0 ac 1", "xc top 0 cap_cmim w=10u l=7u",
+        ".control", "ac lin 1 1meg 1meg", "let c = imag(-i(vt)) / (2 * pi * 1e6)", 'echo "c = $&c"',
+        ".endc", ".end",
+    ])
+    simulated = spice.figures(spice.run(deck, loaded), ["c"])["c"]
+    assert ccii.cap_cmim(10, 7, corner.cap) == pytest.approx(simulated, rel=1e-3)
