@@ -70,7 +70,7 @@ netlisted device, and a device netlisted with other fingers has no table. The tr
 tables hold the on-conductance and capacitances per finger of both devices against the node
 voltage. `make tables` makes 48 ngspice runs (40 device tables, 8 switch tables) with two workers
 and one thread a run. On this machine pinned to two cores it took 38.6 s (median of three runs
-under farm-bench, 35.6 to 40.0 s). The tables take 18.6 MB.
+under farm-bench, 35.6 to 40.0 s). The tables take 18.8 MB.
 
 The tables use pygmid's layout (axes L, VGS, VDS, VSB, one array per quantity), and
 `Table.lookup()` hands them to pygmid's `Lookup` for gm/ID charts. Operating-point look-ups use
