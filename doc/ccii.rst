@@ -314,8 +314,9 @@ the tolerances it states.
 
 The CCII's Y to X path is also the unity buffer of the plan, so ``ccii.buffer_gain`` gives κ0 at
 DC and Cbuf as the Y input capacitance. At DC the hold network keeps GN still and only MP answers,
-so κ0 (0.99865 at tt) lies below the 1 MHz β0. The macromodel of the CCII thesis (section 3.3.2.1,
-eq. 3.32) takes these figures, with ωβ = 1/(RX·CX) (eq. 3.34), and ``ccii.class_a_matrix`` gives
+so κ0 (0.99865 at tt) lies below the 1 MHz β0. The port figures are also the macromodel of the
+CCII thesis (section 3.3.2.1): ``Ports.matrix`` gives eq. 3.32 with ωβ = 1/(RX·CX) (eq. 3.34)
+and the measured bandwidth of α, and ``ccii.class_a_matrix`` gives
 the class-A matrix of eq. 3.9 for comparison with the thesis's analysis.
 
 Charge transfer

@@ -229,6 +229,7 @@ SWEEP_POINTS = 401
 
 @dataclass(frozen=True)
 class Ports:
+    """Port figures of a CCII, which are also the macromodel of the CCII thesis, section 3.3.2.1."""
     beta0: float
     alpha0: float
     rx: float
@@ -238,6 +239,7 @@ class Ports:
     cy: float
     f_beta: float
     f_alpha: float
+    ry: float = float("inf")
 
     def figures(self):
         """Values under the bench's figure names and units."""
@@ -246,6 +248,24 @@ class Ports:
             "rz": self.rz, "cz_ff": self.cz * 1e15, "cy_ff": self.cy * 1e15,
             "f_beta_mhz": self.f_beta / 1e6, "f_alpha_mhz": self.f_alpha / 1e6,
         }
+
+    @property
+    def omega_beta(self):
+        """eq. 3.34, which the measured bandwidth of beta need not match"""
+        return 1 / (self.rx * self.cx)
+
+    def beta(self, s):
+        return self.beta0 / (1 + s / self.omega_beta)
+
+    def alpha(self, s):
+        return self.alpha0 / (1 + s / omega(self.f_alpha))
+
+    def matrix(self, s):
+        """eq. 3.32: (i_y, v_x, i_z) from (v_y, i_x, v_z)."""
+        y_y = 1 / self.ry + s * self.cy
+        z_x = self.rx / (1 + s * self.rx * self.cx)
+        y_z = 1 / self.rz + s * self.cz
+        return np.array([[y_y, 0, 0], [self.beta(s), z_x, 0], [0, self.alpha(s), y_z]], dtype=complex)
 
 
 def omega(frequency):
@@ -323,41 +343,3 @@ def buffer_gain(cell, corner_name, folder=gmid.DATA):
     dc_v, _ = copy(cell, devices, "beta", 0.0, corner.cap)
     _, low_i = copy(cell, devices, "beta", LOW, corner.cap)
     return float(dc_v["X"].real), float(low_i["Y"].imag / omega(LOW))
-
-
-# macromodel of the CCII thesis, section 3.3.2.1
-
-@dataclass(frozen=True)
-class Macromodel:
-    beta0: float
-    alpha0: float
-    rx: float
-    cx: float
-    rz: float
-    cz: float
-    cy: float
-    ry: float = float("inf")
-    omega_alpha: float = float("inf")
-
-    @classmethod
-    def from_ports(cls, ports_):
-        return cls(ports_.beta0, ports_.alpha0, ports_.rx, ports_.cx, ports_.rz, ports_.cz, ports_.cy,
-                   omega_alpha=omega(ports_.f_alpha))
-
-    @property
-    def omega_beta(self):
-        """eq. 3.34"""
-        return 1 / (self.rx * self.cx)
-
-    def beta(self, s):
-        return self.beta0 / (1 + s / self.omega_beta)
-
-    def alpha(self, s):
-        return self.alpha0 / (1 + s / self.omega_alpha)
-
-    def matrix(self, s):
-        """eq. 3.32: (i_y, v_x, i_z) from (v_y, i_x, v_z)."""
-        y_y = 1 / self.ry + s * self.cy
-        z_x = self.rx / (1 + s * self.rx * self.cx)
-        y_z = 1 / self.rz + s * self.cz
-        return np.array([[y_y, 0, 0], [self.beta(s), z_x, 0], [0, self.alpha(s), y_z]], dtype=complex)

@@ -110,22 +110,21 @@ def test_buffer_gain_against_dc_slope(cell):
 # macromodel
 
 def test_macromodel_at_dc_and_at_its_poles():
-    model = ccii.Macromodel(beta0=0.99, alpha0=0.98, rx=200.0, cx=50e-15, rz=1e5, cz=10e-15, cy=20e-15,
-                            ry=1e6, omega_alpha=2 * math.pi * 1e9)
+    model = ccii.Ports(beta0=0.99, alpha0=0.98, rx=200.0, cx=50e-15, rz=1e5, cz=10e-15, cy=20e-15,
+                       f_beta=3e8, f_alpha=1e9, ry=1e6)
     dc = model.matrix(0)
     assert np.allclose(dc, [[1e-6, 0, 0], [0.99, 200.0, 0], [0, 0.98, 1e-5]])
     assert model.omega_beta == pytest.approx(1e11)
     assert abs(model.beta(1j * model.omega_beta)) == pytest.approx(0.99 / math.sqrt(2))
-    assert abs(model.alpha(1j * model.omega_alpha)) == pytest.approx(0.98 / math.sqrt(2))
+    assert abs(model.alpha(2j * math.pi * 1e9)) == pytest.approx(0.98 / math.sqrt(2))
     corner = model.matrix(1j / (model.rz * model.cz))
     assert abs(corner[2, 2]) == pytest.approx(math.sqrt(2) / model.rz)
 
 
-def test_macromodel_from_ports(cell):
+def test_drawn_cell_has_no_y_conductance(cell):
     found = ccii.ports(cell, "tt")
-    model = ccii.Macromodel.from_ports(found)
-    assert model.matrix(0)[1, 1].real == pytest.approx(found.rx)
-    assert model.omega_alpha == pytest.approx(2 * math.pi * found.f_alpha)
+    assert found.matrix(0)[0, 0] == 0
+    assert found.matrix(0)[1, 1].real == pytest.approx(found.rx)
 
 
 # the -3 dB reader
