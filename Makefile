@@ -28,6 +28,9 @@ devices:
 ports:
 	$(PYTHON) -m kelcap.ports
 
+model:
+	$(PYTHON) -m kelcap.modulator --doc doc/modulator
+
 setup:
 	apt-get update -qq
 	apt-get install -y -qq make git rsync
@@ -42,4 +45,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts headroom tables devices ports setup test signoff clean
+.PHONY: all netlists layouts headroom tables devices ports model setup test signoff clean

@@ -11,6 +11,7 @@ STEPS = {
     "switches": "kelcap.switches",
     "devices": "kelcap.devices",
     "ports": "kelcap.ports",
+    "model": "kelcap.modulator",
 }
 
 

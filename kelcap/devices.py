@@ -2,7 +2,6 @@
 
 import argparse
 import io
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +13,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import cells, gmid, switches
+from .docs import list_table, write
 from . import kit as kitmod
 
 OUT = Path(__file__).resolve().parent.parent / "doc" / "gmid"
@@ -124,14 +124,6 @@ def gain_title():
     return f"Self gain gm/gds at {CORNER}, VDS = {VDS} V, VSB = {VSB:g} V"
 
 
-def list_table(title, header, body):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in (header, *body):
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {value}" for value in row[1:]]
-    return lines
-
-
 def gain_rst(tables, rows):
     lines = [f".. {GENERATED}", ""]
     lines += list_table(gain_title(), gain_header(tables), gain_cells(rows))
@@ -222,24 +214,6 @@ def switch_rst(rows):
 
 
 # output
-
-def write(files, folder):
-    """Stages every file beside its final name before replacing any, so a failed write leaves the old ones."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    staged = []
-    try:
-        for name, content in files.items():
-            temporary = folder / f".{name}.tmp"
-            temporary.write_bytes(content)
-            staged.append((temporary, folder / name))
-        for temporary, path in staged:
-            os.replace(temporary, path)
-    finally:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-    return [folder / name for name in files]
-
 
 def build(folder):
     """Contents of every generated file and the printed self-gain table."""

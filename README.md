@@ -40,6 +40,7 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Device and switch tables | `make tables` | `data/gmid/*.npz` (committed, generated) |
 | Self-gain chart, switch table | `make devices` | `doc/gmid/` (committed, generated) |
 | CCII port parameters | `make ports` | printed: the tables' figures beside the schematic port bench at tt, slow_hot and fast_cold |
+| Modulator model | `make model` (`python3 -m kelcap model`) | printed: the Table 4.2 swings and the required integrator gain; `doc/modulator/` (committed, generated) |
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
@@ -52,8 +53,9 @@ of a netlist with the gates of a layout by device kind, finger width and length.
 
 | Path | Content |
 |---|---|
-| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom, device and switch tables, CCII port equations |
+| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom, device and switch tables, CCII port equations, modulator model |
 | `data/gmid/` | device and switch tables |
+| `data/modulator/` | the coefficient sets of Table 4.2 with the thesis's swings, and the chosen set |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
 | `tests/` | pytest, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
@@ -69,8 +71,8 @@ does not grow with the finger count. So a look-up scaled to any even finger coun
 netlisted device, and a device netlisted with other fingers has no table. The transmission-gate
 tables hold the on-conductance and capacitances per finger of both devices against the node
 voltage. `make tables` makes 48 ngspice runs (40 device tables, 8 switch tables) with two workers
-and one thread a run. On this machine pinned to two cores it took 38.6 s (median of three runs
-under farm-bench, 35.6 to 40.0 s). The tables take 18.8 MB.
+and one thread a run. On this machine pinned to two cores it took 38.6 s (median of three timed
+whole-process runs, 35.6 to 40.0 s). The tables take 18.8 MB.
 
 The tables use pygmid's layout (axes L, VGS, VDS, VSB, one array per quantity), and
 `Table.lookup()` hands them to pygmid's `Lookup` for gm/ID charts. Operating-point look-ups use
@@ -82,3 +84,13 @@ lengths only at table values and fail outside the table.
 
 `make ports` prints the CCII's port parameters from the tables beside the schematic port bench;
 `doc/ccii.rst` gives the comparison.
+
+## Modulator model
+
+`python3 -m kelcap model` simulates the second-order loop and the 2-2 cascade of the CCII thesis
+(section 4.2.1) in numpy. It prints the integrator swings of the nine coefficient sets of Table 4.2
+beside the thesis's, and the in-band SQNR at OSR 64 against the equivalent integrator gain, with
+the gain at which the SQNR falls 1 dB below its value with ideal integrators. `make model` also
+writes the tables and the chart to `doc/modulator/`, which `doc/modulator.rst` explains. On this
+machine pinned to two cores a run took 9.9 s (median of three timed whole-process runs, 9.9 to
+10.1 s, 277 MiB at peak).
