@@ -249,6 +249,7 @@ def band_powers(v, tone, osr=OSR):
 
 
 def sqnr_db(signal, noise):
+    """Summed tone power over summed noise power, in dB."""
     signal = np.sum(signal)
     noise = np.sum(noise)
     if not noise > 0:
@@ -313,7 +314,7 @@ def sweep_runs(coefficients, gains_db, samples):
             tone_signal, tone_noise = band_powers(trace.v[:, :, column], tone)
             signal += tone_signal
             noise += tone_noise
-    values = 10 * np.log10(signal / noise)
+    values = np.array([sqnr_db(tone_signal, tone_noise) for tone_signal, tone_noise in zip(signal, noise)])
     count = len(gains)
     return values[0], {name: values[1 + count * index:1 + count * (index + 1)]
                        for index, name in enumerate(CONFIGURATIONS)}
