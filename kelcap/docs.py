@@ -1,5 +1,6 @@
-"""Generated documents: reStructuredText list tables and a staged write of a file set."""
+"""Generated documents: text and reStructuredText tables, PNG charts and a staged write of a file set."""
 
+import io
 import os
 from pathlib import Path
 
@@ -10,6 +11,21 @@ def list_table(title, header, body):
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {value}" for value in row[1:]]
     return lines
+
+
+def text_table(header, body):
+    """Right-aligned columns, two spaces apart."""
+    rows = [header, *body]
+    widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
+    return ["  ".join(value.rjust(width) for value, width in zip(row, widths)) for row in rows]
+
+
+def png(figure, comment, dpi):
+    """PNG bytes without the Software stamp, so a regenerated chart compares equal."""
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=dpi, metadata={"Software": None, "Comment": comment})
+    return buffer.getvalue()
 
 
 def write(files, folder):

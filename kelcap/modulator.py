@@ -1,7 +1,6 @@
 """Second-order unity-STF feed-forward modulator of the CCII thesis and its 2-2 cascade, with leaky integrators."""
 
 import argparse
-import io
 import math
 import sys
 import tomllib
@@ -13,7 +12,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from .docs import list_table, write
+from .docs import list_table, png, text_table, write
 
 ROOT = Path(__file__).resolve().parent.parent
 COEFFICIENTS = ROOT / "data" / "modulator" / "coefficients.toml"
@@ -65,13 +64,16 @@ class CoefficientSet:
     thesis_swing_pct: tuple
 
 
+def _finite(value, label, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where}: {label} = {value!r} is not a number")
+    return float(value)
+
+
 def _number(entry, key, where):
     if key not in entry:
         raise ModelError(f"{where}: {key} is missing")
-    value = entry[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ModelError(f"{where}: {key} = {value!r} is not a number")
-    return float(value)
+    return _finite(entry[key], key, where)
 
 
 def _coefficients(entry, where, extra=()):
@@ -110,7 +112,7 @@ def load_sets(path=COEFFICIENTS):
         swings = entry.get("thesis_swing_pct")
         if not isinstance(swings, list) or len(swings) != 4:
             raise ModelError(f"{where}: thesis_swing_pct must hold four swings")
-        swings = tuple(_number({"swing": value}, "swing", where) for value in swings)
+        swings = tuple(_finite(value, "thesis_swing_pct", where) for value in swings)
         sets.append(CoefficientSet(coefficients, swings))
     return chosen, sets
 
@@ -408,15 +410,6 @@ def gain_row(path=LIMITS):
 
 # output
 
-def format_row(values, widths):
-    return "  ".join(value.rjust(width) for value, width in zip(values, widths))
-
-
-def text_table(header, body):
-    widths = [max(len(row[index]) for row in (header, *body)) for index in range(len(header))]
-    return [format_row(header, widths), *(format_row(row, widths) for row in body)]
-
-
 def coefficient_cells(coefficients):
     return tuple(f"{value:g}" for value in coefficients.row())
 
@@ -515,10 +508,7 @@ def chart(sweep, limit_db):
         panel.set_ylabel(f"in-band SQNR at OSR {OSR} (dB)")
         panel.grid(True, linewidth=0.4, alpha=0.5)
         panel.legend(fontsize="small", loc="lower right")
-        figure.tight_layout()
-        buffer = io.BytesIO()
-        figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None, "Comment": GENERATED})
-    return buffer.getvalue()
+        return png(figure, GENERATED, DPI)
 
 
 def main(argv=None):

@@ -279,6 +279,7 @@ def test_thesis_sets_load():
     ("boolean.toml", "is not a number"),
     ("negative.toml", "must be positive"),
     ("three_swings.toml", "four swings"),
+    ("text_swing.toml", "thesis_swing_pct = 'wide' is not a number"),
     ("unknown_key.toml", "unknown keys c3"),
     ("no_sets.toml", r"no \[\[set\]\] rows"),
     ("garbled.toml", "not a TOML file"),
