@@ -8,10 +8,10 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py
+build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py data/design/integrator.toml
 	$(PYTHON) -m kelcap.netlist $* --out build/netlist
 
-build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py)
+build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py) data/design/integrator.toml
 	$(PYTHON) -m kelcap.layout $* --out build/gds
 
 # committed tables and documents, regenerated here and compared in CI
@@ -31,6 +31,9 @@ ports:
 model:
 	$(PYTHON) -m kelcap.modulator --doc doc/modulator
 
+size:
+	$(PYTHON) -m kelcap.sizing --doc doc/sizing
+
 setup:
 	apt-get update -qq
 	apt-get install -y -qq make git rsync
@@ -45,4 +48,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts headroom tables devices ports model setup test signoff clean
+.PHONY: all netlists layouts headroom tables devices ports model size setup test signoff clean

@@ -55,6 +55,13 @@ ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
      - supply
      - 1.2 V and 0 V
 
+The sizes below are the first cut's (``cells.FIRST_CUT``), and every figure in this note was
+measured on them. Since the sizer, ``make`` draws the cell at the sizes of the design that
+``data/design/integrator.toml`` names (``doc/sizing.rst``). That is now the sizer's noise
+design, with MB of 12 fingers, MT of 24, the PMOS mirror at 0.5 µm, MN and MP of 8 fingers and
+the Z copies of 6 (α0 = 0.75), so the output devices carry 6.7 µA and the Z devices 5 µA. The
+extracted figures of that cell are in ``signoff/pending``.
+
 .. list-table:: First-cut sizes (``kelcap/cells.py``), quiescent currents at tt
    :header-rows: 1
 

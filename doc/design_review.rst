@@ -41,16 +41,20 @@ First review
        area trade-off.
      - Partly: ``benches/ccii_noise.sp`` integrates the Z-port ``.noise`` over the Z window in
        CI, and ``tests/test_benches.py`` checks it against the hand formula on a resistor of
-       known noise. Pending: the sizer's noise term against it
-       (``unbuilt:check:z_noise_model``) and the noise bench with and without the Z source.
+       known noise. ``tests/test_sizing_noise.py`` holds the sizer's Z term against that bench
+       on the built cell and on a copy with α0 near 0.5, at tt, within 15 %, and fails a doubled
+       density and a dropped α0. Pending: the noise bench with and without the Z source
+       (``unbuilt:bench:noise``).
    * - 3
      - A 0.4 % trim step forces 26 fF units; 841 units with the dummy ring fill 25,900 µm²
        before any transistor.
      - blocker
      - No trim arrays. Cint and Ccomp are fixed, with one fractional capacitor each, and the
        sizer picks the unit so the array stays under about 200 units.
-     - Pending: the test of the sizer's area against the drawn GDS within 5 %, and the area row,
-       with the tiler and the sizer.
+     - Partly: ``tests/test_sizing_area.py`` holds the sizer's cell area against the bounding
+       box that the layout generator draws, for the CCII and three other cells, within 5 %. The
+       array's part waits for the tiler (``unbuilt:cell:caparray``), the area row for the
+       integrator.
    * - 4
      - The CI budget came to 66 to 69 minutes before any fault, and trnoise does not repeat
        under sign-off.
@@ -69,13 +73,18 @@ First review
      - Partly: ``make tables`` writes the transmission-gate tables (on-conductance and
        capacitances per finger against node voltage, at every corner and crossing), and
        ``tests/test_switches.py`` checks the resistance at 0.3 V and 0.9 V against an operating
-       point with 1 µA forced through the gate. Pending: the test of the predicted error against
-       the schematic step bench, with the sizer (``unbuilt:flow:sizing``).
+       point with 1 µA forced through the gate. ``tests/test_sizing_settling.py`` holds the
+       sizer's two-pole transfer against ngspice on the same RC network, and its time constant
+       against a bench of kit transmission gates and 1 pF within 15 %. Pending: the predicted
+       error against the schematic step bench (``unbuilt:bench:step``).
    * - 6
      - Switch and inverter gate charge, about 65 µA, was left out of the supply budget.
      - major
      - C·V·f of every switch and inverter in the current model.
-     - Pending: the supply bench and the test of the current model against it within 5 %.
+     - Partly: ``tests/test_sizing_supply.py`` holds the gate charge of one transmission gate
+       and its clock inverter against a hand calculation and against a 25 MHz transient at
+       tt, slow_hot and fast_cold within 10 %. Pending: the supply bench and the test of the
+       whole current model against it within 5 % (``unbuilt:bench:supply``).
    * - 7
      - The kit's models do not scale with finger width, and LVS merges fingers, so a netlist
        written with other fingers than the layout matches while simulating 40 to 200 mV off.
@@ -256,3 +265,63 @@ differential offset. Checked and found sound: the operating point at all eight c
 crossings (X offset −0.5 to −0.9 mV, every device saturated, MT the tightest with 73 mV over
 VDSAT at ss and −40 °C), the DC loop gain of 47 to 53 dB, the schematic settling with 400 Ω in
 series (0.13 % or less at 19.5 ns), the pair's input range with Y at VCM, and the area.
+
+Noise-area probe
+----------------
+
+After the first CCII was drawn, one more reviewer worked the noise and area rows together on
+it, with ngspice runs of its Z-noise bench and of a Z output pair at 2 to 10 µA, and the kit's
+MIM rules. Rows 13 and 14 shaped the sizer. What the sizer found on the first cut is in
+``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Fed with the white floor at 10 MHz (5.13 pA/√Hz on the schematic at tt), the Z term
+       gives 716 µV at Cin = 1 pF. The spectrum weighted by the window gives 1037 µV, because
+       flicker noise and the X loop's peak (14.8 pA/√Hz near 110 MHz) carry half the power. At
+       Cin = 3 pF the peak alone is worth about 330 µV.
+     - blocker
+     - The sizer solves the CCII's small-signal network from the device tables, with the white
+       and flicker density of every device and the thermal noise of the switch resistance as
+       sources and Cin on X, and integrates the Z current over the window. The X-port and switch
+       noise are counted there once.
+     - ``tests/test_sizing_noise.py``: the Z term within 15 % of ``ccii_noise`` at tt (0.8 %
+       and 0.6 % on the two cells), and the white floor alone between 40 and 60 % of the whole
+       on the first cut.
+   * - 14
+     - With α0 = 1 the array holds ten times Cin. A noiseless Z still needs 1.95 pF at 125 °C,
+       and the best Z pair that keeps its headroom (about 1.1 pA/√Hz at 2 µA a device) needs
+       2.5 pF, about 31,700 µm² of array with its ring.
+     - blocker
+     - α0, the quiescent current of the output devices and T_Z are continuous variables of
+       the sizer, moved together with Cin, the switch size and the unit capacitor.
+     - ``python3 -m kelcap.sizing`` prints the trade-off table at every run, and CI regenerates
+       the design file. On the first cut's CCII no design meets every row (``doc/sizing.rst``).
+   * - 15
+     - Top-plate wiring in TopMetal1 channels between columns adds 6.56 µm to every column
+       pitch and raises the array's area 1.5 to 2 times.
+     - major
+     - Plates are wired over and under the units. The unit pitch is the tightest that MIM.b,
+       MIM.c, Mn.b, Mn.e, Mn.f, TM1.a, TM1.b and the TopVia2 pad allow
+       (``kelcap/layout/array.py``).
+     - Partly: ``tests/test_sizing_area.py`` holds the pitch against hand sums of the rules.
+       Pending: the model against the drawn array within 5 %, with the tiler
+       (``unbuilt:cell:caparray``).
+   * - 16
+     - Cascodes on the Z outputs leave 37 to 142 mV too little headroom at 1.08 V, at ss and
+       −40 °C and at ff and 125 °C with Z at 0.4 and 0.8 V. Source degeneration of about 80 mV,
+       or long devices at 2 µA, keep 3 to 5 mV and give RZ of 1.2 to 2.2 MΩ.
+     - major
+     - The second cut takes RZ from length and degeneration. The sizer holds every stack of the
+       chosen CCII at the three corners and five crossings, read from the device tables by the
+       headroom table's own evaluation.
+     - ``tests/test_sizing.py`` holds the sizer's headroom against the simulated table; the
+       stretch row ``ccii_rz_for_gain``. The second cut's stacks wait for it.

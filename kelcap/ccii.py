@@ -30,6 +30,12 @@ def class_a_matrix(gmn, gdsn, gmp, gdsp, gby1, gby2, gbx, gbz):
 VCM = 0.6
 BIAS = 10e-6
 RAILS = ("VDD", "VSS")
+# MZ's source sits on X, at the 0.6 V top of the tables' VSB axis, and an op
+# solve or a bias density that puts X a few millivolts higher would leave the
+# tables. MZ is a triode resistor with no DC current, so it reads the top.
+MZ_VSB = gmid.VSB[-1]
+# op starts: IBIAS, X less Y, D2, TAIL less Y, VR
+STARTS = ((0.4, 0.0, 0.7, -0.3, 0.63), (0.33, 0.0, 0.7, -0.25, 0.55), (0.45, 0.0, 0.65, -0.35, 0.7))
 
 
 class PortError(ValueError):
@@ -93,7 +99,7 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
             "M3": (vdd - d2, vdd - d2, 0.0), "M4": (vdd - d2, vdd - ga, 0.0),
             "MP": (vdd - ga, vdd - x, 0.0), "MPZ": (vdd - ga, vdd - z, 0.0),
             "MS": (vdd - d2, vdd - vr, 0.0), "MRB": (vr - ibias, vr - ibias, ibias),
-            "MR": (vr - ibias, 0.0, ibias), "MZ": (vdd - x, 0.0, x),
+            "MR": (vr - ibias, 0.0, ibias), "MZ": (vdd - x, 0.0, min(x, MZ_VSB)),
         }
 
     def balance(unknowns):
@@ -105,13 +111,20 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
         return [np.log(amps[name] / wanted) if name != "MB" else np.log(wanted / amps[name])
                 for name, wanted in pairs]
 
-    start = np.array([0.4, y, 0.7, y - 0.3, 0.63])
-    try:
-        solution, info, found, message = fsolve(balance, start, full_output=True, xtol=1e-12)
-    except gmid.GmidError as error:
-        raise PortError(f"operating point at {corner_name}: {error}") from None
-    if found != 1 or max(abs(value) for value in balance(solution)) > 1e-6:
-        raise PortError(f"operating point at {corner_name} did not converge: {message}")
+    # The first start suits the drawn cell. Cells with another bias density
+    # may need the others, which sit lower on the bias diode and the hold branch.
+    failure = None
+    for start in STARTS:
+        start = np.array(start) + np.array([0.0, y, 0.0, y, 0.0])
+        try:
+            solution, info, found, message = fsolve(balance, start, full_output=True, xtol=1e-12)
+            if found == 1 and max(abs(value) for value in balance(solution)) <= 1e-6:
+                break
+            failure = f"did not converge: {message}"
+        except gmid.GmidError as error:
+            failure = str(error)
+    else:
+        raise PortError(f"operating point at {corner_name}: {failure}")
 
     ga, bias_points = levels(solution)
     ibias, x, d2, tail, vr = (float(value) for value in solution)

@@ -5,6 +5,10 @@ from dataclasses import dataclass, field
 from . import kit
 
 
+class CellError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Mos:
     name: str
@@ -70,7 +74,19 @@ class Cell:
         raise KeyError(name)
 
 
-def ccii():
+# Sizes of the first cut, where the sizer starts: length and fingers of each row, side of each cap.
+FIRST_CUT = {
+    "mirror_n": {"length": 0.5, "fingers": {"MB": 4, "MT": 8, "MN": 8, "MNZ": 8}},
+    "pair": {"length": 0.5, "fingers": {"M1": 8, "M2": 8}},
+    "mirror_p": {"length": 0.3, "fingers": {"M3": 4, "M4": 4, "MP": 8, "MPZ": 8}},
+    "hold": {"length": 2.0, "fingers": {"MRB": 8, "MR": 2}},
+    "feed": {"length": 8.0, "fingers": {"MS": 2}},
+    "null": {"length": 0.7, "fingers": {"MZ": 2}},
+    "caps": {"CC": [10.0, 10.0], "CM": [11.0, 11.0]},
+}
+
+
+def ccii(sizes=None):
     """Class-AB CCII with an amplifier-held X port and a quasi-floating NMOS gate.
 
     The NMOS pair M1 and M2 compares Y with X and drives the PMOS gate GA.
@@ -80,63 +96,45 @@ def ccii():
     MPZ and MNZ copy MP and MN to Z. CM, in series with the triode device MZ,
     splits the poles at GA and X, so the X loop settles with a picofarad of
     input capacitor on X.
+
+    The sizes come from the sizer's design file unless they are given.
     """
-    mirror_n = Group(
-        "mirror_n", kit.NMOS, finger_w=0.5, length=0.5, source="VSS",
-        devices=(
-            Mos("MB", "IBIAS", "IBIAS", 4),
-            Mos("MT", "TAIL", "IBIAS", 8),
-            Mos("MN", "X", "GN", 8),
-            Mos("MNZ", "Z", "GN", 8),
-        ),
-    )
-    pair = Group(
-        "pair", kit.NMOS, finger_w=2.0, length=0.5, source="TAIL",
-        devices=(
-            Mos("M1", "GA", "Y", 8),
-            Mos("M2", "D2", "X", 8),
-        ),
-    )
-    mirror_p = Group(
-        "mirror_p", kit.PMOS, finger_w=1.0, length=0.3, source="VDD",
-        devices=(
-            Mos("M3", "D2", "D2", 4),
-            Mos("M4", "GA", "D2", 4),
-            Mos("MP", "X", "GA", 8),
-            Mos("MPZ", "Z", "GA", 8),
-        ),
-    )
-    # MR holds the DC level of GN. Its gate comes from the diode MRB, fed a
-    # small current by MS, so MR conducts at a few hundred nanoamps of
-    # inversion charge and its resistance tracks across corners. A cut-off
-    # device would let the gate leakage of MN pull GN away from IBIAS.
-    hold = Group(
-        "hold", kit.NMOS, finger_w=0.3, length=2.0, source="IBIAS",
-        devices=(
-            Mos("MRB", "VR", "VR", 8),
-            Mos("MR", "GN", "VR", 2),
-        ),
-    )
-    # MZ is a triode resistor in series with CM. Its zero cancels the output
-    # pole at X, which otherwise leaves the X loop ringing at about 90 MHz.
-    null = Group(
-        "null", kit.NMOS, finger_w=0.5, length=0.7, source="X",
-        devices=(Mos("MZ", "XM", "VDD", 2),),
-        matched=False,
-    )
-    feed = Group(
-        "feed", kit.PMOS, finger_w=0.3, length=8.0, source="VDD",
-        devices=(Mos("MS", "VR", "D2", 2),),
-        matched=False,
-    )
+    if sizes is None:
+        from .sizing import design
+        sizes = design.load().ccii
+    try:
+        def row(name, device, finger_w, source, nets, **options):
+            size = sizes[name]
+            fingers = size["fingers"]
+            if set(fingers) != set(nets):
+                raise CellError(f"ccii row {name}: fingers for {sorted(fingers)}, the row holds {sorted(nets)}")
+            devices = tuple(Mos(mos, drain, gate, fingers[mos]) for mos, (drain, gate) in nets.items())
+            return Group(name, device, finger_w=finger_w, length=size["length"], source=source,
+                         devices=devices, **options)
+
+        mirror_n = row("mirror_n", kit.NMOS, 0.5, "VSS", {
+            "MB": ("IBIAS", "IBIAS"), "MT": ("TAIL", "IBIAS"), "MN": ("X", "GN"), "MNZ": ("Z", "GN")})
+        pair = row("pair", kit.NMOS, 2.0, "TAIL", {"M1": ("GA", "Y"), "M2": ("D2", "X")})
+        mirror_p = row("mirror_p", kit.PMOS, 1.0, "VDD", {
+            "M3": ("D2", "D2"), "M4": ("GA", "D2"), "MP": ("X", "GA"), "MPZ": ("Z", "GA")})
+        # MR holds the DC level of GN. Its gate comes from the diode MRB, fed a
+        # small current by MS, so MR conducts at a few hundred nanoamps of
+        # inversion charge and its resistance tracks across corners. A cut-off
+        # device would let the gate leakage of MN pull GN away from IBIAS.
+        hold = row("hold", kit.NMOS, 0.3, "IBIAS", {"MRB": ("VR", "VR"), "MR": ("GN", "VR")})
+        # MZ is a triode resistor in series with CM. Its zero cancels the output
+        # pole at X, which otherwise leaves the X loop ringing at about 90 MHz.
+        null = row("null", kit.NMOS, 0.5, "X", {"MZ": ("XM", "VDD")}, matched=False)
+        feed = row("feed", kit.PMOS, 0.3, "VDD", {"MS": ("VR", "D2")}, matched=False)
+        caps = tuple(Cap(name, plus, minus, *(float(side) for side in sizes["caps"][name]))
+                     for name, plus, minus in (("CC", "GN", "GA"), ("CM", "XM", "GA")))
+    except (KeyError, TypeError, ValueError) as error:
+        raise CellError(f"ccii sizes are incomplete or garbled: {error!r}") from None
     return Cell(
         "ccii",
         ports=("X", "Y", "Z", "IBIAS", "VDD", "VSS"),
         groups=(mirror_n, pair, mirror_p, hold, feed, null),
-        caps=(
-            Cap("CC", "GN", "GA", 10.0, 10.0),
-            Cap("CM", "XM", "GA", 11.0, 11.0),
-        ),
+        caps=caps,
     )
 
 

@@ -12,6 +12,7 @@ STEPS = {
     "devices": "kelcap.devices",
     "ports": "kelcap.ports",
     "model": "kelcap.modulator",
+    "size": "kelcap.sizing.__main__",
 }
 
 

@@ -36,3 +36,11 @@ def ccii_at_rest(corner, x_load="1p"):
     if x_load:
         lines.append(f"cx x 0 {x_load}")
     return lines
+
+
+def run_on_cell(bench, cell, folder):
+    """Runs a bench file unchanged on a netlisted cell at tt and returns its figures."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    loaded = kit.load()
+    deck = "\n".join([lines[0], spice.header(loaded, kit.corner("tt")), netlist.subckt(cell), *lines[1:]])
+    return spice.figures(spice.run(deck, loaded, folder=folder))

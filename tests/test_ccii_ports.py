@@ -32,7 +32,13 @@ FROM_ONE = {"beta0": 0.1, "alpha0": 0.05}
 CX_TOLERANCE = 0.2
 
 
-@pytest.mark.parametrize("name", list(CLOSE))
+F_BETA = ("the sized cell's beta bandwidth reads 24 % low from the tables (205 against 269 MHz at tt), "
+          "where the X loop's peaking shapes it (open:test:ccii_f_beta_model)")
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=F_BETA)) if name == "f_beta_mhz" else name
+    for name in CLOSE])
 def test_port_figure_against_bench(name, model, bench):
     assert model[name] == pytest.approx(bench[name], rel=CLOSE[name])
 

@@ -62,3 +62,17 @@ VIA4_PITCH = 500
 ISLAND = 1000
 ISLAND_RIGHT = -2100
 CAP_GAP = 3000
+
+# cap_cmim unit arrays, the kit's own values by rule name
+MIM_SPACE = 600  # MIM.b
+TM1_TO_MIM = 600  # MIM.e
+TM1_SPACE = 1640  # TM1.b
+TOPVIA2 = 900  # TV2.a
+TOPVIA2_IN_TM1 = 500  # TV2.c
+M5_SPACE = 210  # Mn.b
+M5_WIDE_SPACE = 240  # Mn.e
+M5_WIDE = 390  # Mn.e
+M5_WIDE_RUN = 1000  # Mn.e
+M5_HUGE_SPACE = 600  # Mn.f
+M5_HUGE = 10000  # Mn.f
+M5_HUGE_RUN = 10000  # Mn.f

@@ -1,0 +1,1 @@
+"""Smallest-area sizing of the CCII integrator."""

@@ -41,6 +41,7 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Self-gain chart, switch table | `make devices` | `doc/gmid/` (committed, generated) |
 | CCII port parameters | `make ports` | printed: the tables' figures beside the schematic port bench at tt, slow_hot and fast_cold |
 | Modulator model | `make model` (`python3 -m kelcap model`) | printed: the Table 4.2 swings and the required integrator gain; `doc/modulator/` (committed, generated) |
+| Sizing | `make size` (`python3 -m kelcap size`) | printed: the design, its predicted rows at every corner, the CCII's targets and the noise-area trade-off; `data/design/integrator.toml` and `doc/sizing/` (committed, generated) |
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
@@ -53,7 +54,8 @@ of a netlist with the gates of a layout by device kind, finger width and length.
 
 | Path | Content |
 |---|---|
-| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom, device and switch tables, CCII port equations, modulator model |
+| `kelcap/` | the package: kit facts, cell descriptions, netlister, layout, headroom, device and switch tables, CCII port equations, modulator model, sizer (`kelcap/sizing/`) |
+| `data/design/` | the sizer's design file, from which the cells take their sizes |
 | `data/gmid/` | device and switch tables |
 | `data/modulator/` | the coefficient sets of Table 4.2 with the thesis's swings, and the chosen set |
 | `benches/` | ngspice decks run by `signoff` |
@@ -94,3 +96,23 @@ the gain at which the SQNR falls 1 dB below its value with ideal integrators. `m
 writes the tables and the chart to `doc/modulator/`, which `doc/modulator.rst` explains. On this
 machine pinned to two cores a run took 9.9 s (median of three timed whole-process runs, 9.9 to
 10.1 s, 277 MiB at peak).
+
+## Sizing
+
+`python3 -m kelcap size` searches for the integrator of least area that meets every binding row
+of `signoff/integrator.limits.toml` at every corner, from models of noise, settling, gain,
+supply current and area built on the device and switch tables and the CCII's small-signal
+network (`doc/sizing.rst`). It writes `data/design/integrator.toml`, and `kelcap/cells.py` builds
+the CCII from the design that file names, so `make` netlists and draws the sized cell. With the
+first cut's CCII no design meets every row. The sizer says so, writes a noise design and an area
+design, and prints the figures the CCII's second cut must reach. `--workers` sets the processes
+it uses (two by default); the result does not depend on it (runs with two and with six workers
+wrote the same files).
+
+On this machine pinned to two cores, with two workers, a sizing run took 220 s of wall time
+(348 s of CPU, 420 MiB at peak, one timed whole-process run). In the same timing run, one
+schematic run of the CCII's port bench at tt (`signoff sim signoff/integrator.toml ccii_ports
+--schematic --corner tt -j 1`) took 0.90 s, so a whole sizing costs about as much as 245 runs of
+that one bench at one corner. Each design point the optimiser tries needs the port, noise and
+transfer figures at four corners, which from a simulation would take several benches a corner.
+
