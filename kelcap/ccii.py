@@ -111,7 +111,7 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
         return [np.log(amps[name] / wanted) if name != "MB" else np.log(wanted / amps[name])
                 for name, wanted in pairs]
 
-    # The first start suits the drawn cell. Cells with another bias density
+    # The first start suits the first cut. Cells with another bias density
     # may need the others, which sit lower on the bias diode and the hold branch.
     failure = None
     for start in STARTS:

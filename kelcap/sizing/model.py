@@ -190,9 +190,9 @@ def headroom_rows(cell, corner_name, folder=gmid.DATA):
     return rows
 
 
-def copy_error(cell, corner_name, folder=gmid.DATA):
+def copy_error(cell, corner_name, centre_circuit, folder=gmid.DATA):
     """Largest change of alpha0 when Z leaves VCM for either end of its range, in %."""
-    centre = circuits.port_figures(circuits.characterise(cell, corner_name, folder=folder)).alpha0
+    centre = circuits.port_figures(centre_circuit).alpha0
     worst = 0.0
     for z in Z_RANGE:
         alpha0 = circuits.port_figures(circuits.characterise(cell, corner_name, z=z, folder=folder)).alpha0
@@ -207,7 +207,7 @@ def characterise(family, folder=gmid.DATA, sizes=None):
     try:
         found = {name: circuits.characterise(cell, name, folder=folder) for name in SETTLING_CORNERS}
         headroom = [row for name in HEADROOM_CORNERS for row in headroom_rows(cell, name, folder)]
-        copies = {name: copy_error(cell, name, folder) for name in CORNERS}
+        copies = {name: copy_error(cell, name, found[name], folder) for name in CORNERS}
     except (ValueError, ArithmeticError) as error:
         # an op that does not solve or a bias outside the tables refuses the family, with the reason kept
         return Characterised(family, cell, {}, [], {}, (0.0, 0.0), sizes is not None, f"{type(error).__name__}: {error}")
@@ -228,8 +228,9 @@ class Switches:
     """Switch resistance, node capacitance and gate current at one corner, scaled from a two-finger unit.
 
     The optimiser moves the path switch's size continuously. Resistance falls
-    and capacitance and gate charge grow with the finger count, apart from the
-    row-end parts, which the rounded design's own gate corrects.
+    and capacitance and gate charge grow with the finger count. The row-end
+    parts of the capacitances scale with it, for the rounded design too, so
+    they are counted once for every two fingers rather than once a gate.
     """
 
     def __init__(self, corner_name, folder=gmid.DATA):
