@@ -1,7 +1,7 @@
 import math
 import pytest
 
-from kelcap import cells
+from kelcap import ccii, cells
 from kelcap.sizing import circuit, noise
 
 from benchrun import run_on_cell
@@ -96,3 +96,12 @@ def test_coarse_spectrum_agrees_with_the_fine_grid():
 def test_bad_inputs_fail(cin, alpha0):
     with pytest.raises(ValueError):
         noise.input_noise(cin, alpha0, 0.0, 300.0)
+
+
+def test_port_figures_follow_the_port_equations():
+    # the sizer's batched solve against kelcap.ccii's own, on the first cut at tt
+    cell = cells.ccii(cells.FIRST_CUT)
+    fast = circuit.port_figures(circuit.characterise(cell, "tt"))
+    slow = ccii.ports(cell, "tt")
+    for name in ("alpha0", "rx", "cx", "rz"):
+        assert getattr(fast, name) == pytest.approx(getattr(slow, name), rel=1e-6), name

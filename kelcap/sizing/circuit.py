@@ -159,7 +159,11 @@ class PortFigures:
 
 
 def port_figures(circuit, output=1.0, alpha=1.0):
-    """RX, CX, alpha0, RZ and CZ as the port bench reads them, X unloaded."""
+    """RX, CX, alpha0 and RZ as the port bench reads them, X unloaded; CZ as the Z susceptance at 100 MHz.
+
+    ccii.ports reads the same network one frequency at a time and sweeps for
+    the bandwidths, which the optimiser cannot afford at every point.
+    """
     low, high = ccii.LOW, ccii.HIGH
     voltages, currents = solve(circuit, [low, high], [("X", None)], output, alpha)
     x, z = circuit.index("X"), HELD.index("Z")

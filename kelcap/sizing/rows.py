@@ -23,8 +23,8 @@ FIGURES = {
 BUDGETS = {
     "noise": 130.0,
     "supply_current": 260.0,
-    "area": 25000 / 1.05,
 }
+AREA_MODEL_TOLERANCE = 1.05
 
 
 class RowError(ValueError):
@@ -68,7 +68,7 @@ def load(path=LIMITS):
             raise RowError(f"{path}: row {name} needs one numeric min or max")
         limit = float(entry[bounds[0]])
         upper = bounds[0] == "max"
-        budget = BUDGETS.get(name, limit)
+        budget = limit / AREA_MODEL_TOLERANCE if name == "area" else BUDGETS.get(name, limit)
         if (upper and budget > limit) or (not upper and budget < limit):
             raise RowError(f"{path}: the budget of {name} lies outside its limit")
         figure, unit = FIGURES[name]
