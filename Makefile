@@ -8,7 +8,7 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py data/design/integrator.toml
+build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py kelcap/design.py data/design/integrator.toml
 	$(PYTHON) -m kelcap.netlist $* --out build/netlist
 
 build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py) data/design/integrator.toml

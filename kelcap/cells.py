@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import kit
+from . import design, kit
 
 
 class CellError(ValueError):
@@ -100,7 +100,6 @@ def ccii(sizes=None):
     The sizes come from the sizer's design file unless they are given.
     """
     if sizes is None:
-        from .sizing import design
         sizes = design.load().ccii
     try:
         def row(name, device, finger_w, source, nets, **options):

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from kelcap import cells, fingers, netlist
-from kelcap.sizing import circuit, design, model, optimise, rows as rowmod, settling
+from kelcap import cells, design, fingers, netlist
+from kelcap.sizing import circuit, model, optimise, rows as rowmod, settling
 
 from benchrun import run_on_cell
 from kelcap.sizing.__main__ import largest, problem_for

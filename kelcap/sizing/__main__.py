@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import gmid, stacks
 from ..docs import list_table, text_table, write as write_docs
-from . import design as designmod
+from .. import design as designmod
 from . import model, optimise, rows as rowmod
 from . import settling
 
