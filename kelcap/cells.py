@@ -19,11 +19,12 @@ class Mos:
 
 @dataclass(frozen=True)
 class Group:
-    """One row of fingers that share a source net, a finger width and a length.
+    """Devices that share a source net, a finger width and a length.
 
-    Every device of the row has an even finger count, because fingers come in
-    pairs around a drain. The row ends carry one dummy finger each, gate tied
-    to the off rail and both sides on the source net.
+    Every device has an even finger count, because fingers come in pairs
+    around a drain. The layout may fold a group into several rows; each row
+    of a matched group ends in a dummy finger on either side, whose gate and
+    outer side sit on the source net, so it is off.
     """
 
     name: str
@@ -43,7 +44,7 @@ class Group:
 
     @property
     def dummy_gate(self):
-        return self.bulk
+        return self.source
 
     @property
     def is_pmos(self):
@@ -60,11 +61,28 @@ class Cap:
 
 
 @dataclass(frozen=True)
+class Compartment:
+    """Devices placed together between tap bars.
+
+    A centroid compartment holds the devices of one group in two rows, the
+    second the first turned by 180 degrees, so every device has its centroid
+    at the compartment centre. It sits in a ring of its own.
+    """
+
+    devices: tuple
+    centroid: bool = False
+
+
+@dataclass(frozen=True)
 class Cell:
+    """A drawn cell. floorplan lists the tiers from top to bottom, each a tuple
+    of compartments from left to right; without one, every group is a tier."""
+
     name: str
     ports: tuple
     groups: tuple
     caps: tuple = field(default_factory=tuple)
+    floorplan: tuple = field(default_factory=tuple)
 
     def device(self, name):
         for group in self.groups:
@@ -129,11 +147,20 @@ def ccii(sizes=None):
                      for name, plus, minus in (("CC", "GN", "GA"), ("CM", "XM", "GA")))
     except (KeyError, TypeError, ValueError) as error:
         raise CellError(f"ccii sizes are incomplete or garbled: {error!r}") from None
+    # PMOS well on top, the substrate rows below; X, GA and GN run between the two middle tiers
+    floorplan = (
+        (Compartment(("MS",)),),
+        (Compartment(("MP", "MPZ"), centroid=True), Compartment(("M3", "M4"))),
+        (Compartment(("M1", "M2"), centroid=True), Compartment(("MN", "MNZ"), centroid=True)),
+        (Compartment(("MB", "MT")),),
+        (Compartment(("MRB", "MR", "MZ")),),
+    )
     return Cell(
         "ccii",
         ports=("X", "Y", "Z", "IBIAS", "VDD", "VSS"),
         groups=(mirror_n, pair, mirror_p, hold, feed, null),
         caps=caps,
+        floorplan=floorplan,
     )
 
 

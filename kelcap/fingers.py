@@ -7,17 +7,13 @@ finger width and length on both sides and require the same counts.
 """
 
 import argparse
-import re
 import sys
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
-
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
-VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]?)$")
+from . import kit, spice
 
 
 class CensusError(RuntimeError):
@@ -25,10 +21,10 @@ class CensusError(RuntimeError):
 
 
 def microns(text):
-    match = VALUE.match(text.strip())
-    if not match or match.group(2).lower() not in SCALE:
-        raise CensusError(f"cannot read the size {text!r}")
-    return round(float(match.group(1)) * SCALE[match.group(2).lower()] / 1e-6, 3)
+    try:
+        return round(spice.value(text) / 1e-6, 3)
+    except spice.SpiceError:
+        raise CensusError(f"cannot read the size {text!r}") from None
 
 
 def from_netlist(text):

@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 from . import cells
+from .layout.place import plan
 
 
 def um(value):
@@ -18,12 +19,21 @@ def device_lines(group):
             f"X{mos.name} {mos.drain} {mos.gate} {group.source} {group.bulk} {group.device} "
             f"w={um(width)} l={um(group.length)} ng={mos.fingers}"
         )
-    # dummies at both row ends, off and shorted onto the source net
-    for side in ("L", "R"):
-        lines.append(
-            f"XDUM_{group.name}_{side} {group.source} {group.dummy_gate} {group.source} "
-            f"{group.bulk} {group.device} w={um(group.finger_w)} l={um(group.length)} ng=1"
-        )
+    return lines
+
+
+def dummy_lines(cell):
+    """The layout's dummy fingers, each off with its gate and outer side on the source net."""
+    lines = []
+    count = {}
+    for placed in plan(cell).rows:
+        group = placed.row.group
+        for _, inner in placed.row.dummies():
+            number = count[group.name] = count.get(group.name, 0) + 1
+            lines.append(
+                f"XDUM_{group.name}_{number} {inner} {group.dummy_gate} {group.source} "
+                f"{group.bulk} {group.device} w={um(group.finger_w)} l={um(group.length)} ng=1"
+            )
     return lines
 
 
@@ -31,6 +41,7 @@ def subckt(cell):
     lines = [f"* {cell.name}, written by kelcap.netlist", f".subckt {cell.name} {' '.join(cell.ports)}"]
     for group in cell.groups:
         lines.extend(device_lines(group))
+    lines.extend(dummy_lines(cell))
     for cap in cell.caps:
         # top plate first, as the extraction reports it
         lines.append(f"X{cap.name} {cap.plus} {cap.minus} cap_cmim w={um(cap.w)} l={um(cap.l)}")

@@ -10,9 +10,23 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:()]*)\s*=\s*({NUMBER})\s*$")
 
+# Scale factors are case-insensitive as in SPICE, so "1M" is a milli. Units after
+# the factor (1pF) are refused, where ngspice would drop them.
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
+         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(rf"^({NUMBER})(meg|[tgkmunpfa]?)$", re.I)
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+def value(text):
+    """A SPICE number with an optional scale factor, as a float."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise SpiceError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def header(kit, corner):

@@ -22,8 +22,9 @@ def test_netlist_and_layout_agree(drawn):
 def test_census_counts_dummies_and_devices():
     cell = cells.ccii()
     census = fingers.from_netlist(netlist.subckt(cell))
-    expected = sum(mos.fingers for group in cell.groups for mos in group.devices) + 2 * len(cell.groups)
-    assert sum(census.values()) == expected
+    dummies = sum(len(placed.row.dummies()) for placed in layout.plan(cell).rows)
+    assert dummies > 0
+    assert sum(census.values()) == sum(mos.fingers for group in cell.groups for mos in group.devices) + dummies
 
 
 def test_other_fingers_in_netlist_fail(drawn):

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from kelcap import cells, kit, netlist
+from kelcap import cells, kit, layout, netlist
 
 INSTANCE = re.compile(r"^X(\S+)\s+(.*)$")
 
@@ -59,13 +59,20 @@ def test_ng_and_total_width_as_drawn(ccii_text):
             assert nodes == [mos.drain, mos.gate, group.source, group.bulk]
 
 
-def test_dummies_at_both_row_ends(ccii_text):
+def test_dummies_as_the_layout_places_them(ccii_text):
     instances = parse(ccii_text)
-    for group in cells.ccii().groups:
-        for side in ("L", "R"):
-            nodes, _, params = instances[f"DUM_{group.name}_{side}"]
-            assert nodes == [group.source, group.dummy_gate, group.source, group.bulk]
-            assert int(params["ng"]) == 1
+    cell = cells.ccii()
+    expected = {}
+    for placed in layout.plan(cell).rows:
+        group = placed.row.group
+        for _, inner in placed.row.dummies():
+            expected.setdefault(group.name, []).append([inner, group.source, group.source, group.bulk])
+    for name, found in expected.items():
+        written = [instances[f"DUM_{name}_{number}"] for number in range(1, len(found) + 1)]
+        assert [nodes for nodes, _, _ in written] == found
+        assert all(int(params["ng"]) == 1 for _, _, params in written)
+    assert sum(name.startswith("DUM_") for name in instances) == sum(len(found) for found in expected.values())
+    assert not any(group.matched for group in cell.groups if group.name not in expected)
 
 
 def test_cap_top_plate_first(ccii_text):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kelcap import cells, design, fingers, netlist
+from kelcap import cells, design, fingers, layout, netlist
 from kelcap.sizing import circuit, model, optimise, rows as rowmod, settling
 
 from benchrun import run_on_cell
@@ -123,10 +123,12 @@ def test_the_cell_is_built_from_the_design_file():
             assert mos.fingers == sizes[group.name]["fingers"][mos.name]
     expected = Counter()
     for group in cell.groups:
-        # one dummy finger at each end of a row
-        expected[group.device, group.finger_w, sizes[group.name]["length"]] += 2
         for mos in group.devices:
             expected[group.device, group.finger_w, sizes[group.name]["length"]] += sizes[group.name]["fingers"][mos.name]
+    # and the dummy fingers the layout places
+    for placed in layout.plan(cell).rows:
+        group = placed.row.group
+        expected[group.device, group.finger_w, group.length] += len(placed.row.dummies())
     assert fingers.from_netlist(netlist.subckt(cell)) == expected
 
 

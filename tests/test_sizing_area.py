@@ -1,21 +1,18 @@
 import math
-import re
-import subprocess
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import drcrun
+
 from kelcap import cells, kit
 from kelcap.layout import LayoutError, build, load
 from kelcap.layout import rules
 from kelcap.layout.array import PAD, metal5_space, pitch_nm, side_for, side_nm, unit_capacitance, unit_pitch
-from kelcap.layout.row import draw_row
 from kelcap.sizing import area
 
 CASES = Path(__file__).parent / "cases" / "sizing"
-TOLERANCE = 0.05
 
 
 def described(name):
@@ -30,30 +27,29 @@ def drawn(request):
 
 # whole cells and rows against the generator
 
+def drawn_box(layout):
+    box = layout.top_cell().bbox()
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
 def test_cell_area_matches_layout(drawn):
     cell, layout = drawn
-    box = layout.top_cell().bbox()
-    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    width, height = drawn_box(layout)
     model = area.cell_box(cell)
-    ratio = area.cell(cell) / (width * height)
-    print(f"{cell.name}: model {model.width:.2f} x {model.height:.2f} um = {area.cell(cell):.1f} um2, "
-          f"drawn {width:.2f} x {height:.2f} um = {width * height:.1f} um2, ratio {ratio:.4f}")
-    assert model.width == pytest.approx(width, rel=TOLERANCE)
-    assert model.height == pytest.approx(height, rel=TOLERANCE)
-    assert ratio == pytest.approx(1, abs=TOLERANCE)
+    print(f"{cell.name}: model {model.width:.3f} x {model.height:.3f} um = {model.area:.1f} um2, "
+          f"drawn {width:.3f} x {height:.3f} um")
+    assert (model.width, model.height) == pytest.approx((width, height), abs=1e-9)
 
 
-def test_rows_match_drawn_blocks(drawn):
+def test_rows_match_drawn_cells(drawn):
     cell, _ = drawn
     for group in cell.groups:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        box = draw_row(layout, group.name, group).box
-        width, height = area.row(group)
-        print(f"{cell.name} {group.name}: model {width:.3f} x {height:.3f} um, "
-              f"drawn {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um")
-        assert width == pytest.approx(box.width() / 1000, rel=TOLERANCE), group.name
-        assert height == pytest.approx(box.height() / 1000, rel=TOLERANCE), group.name
+        width, height = drawn_box(build(cells.Cell("row", (group.source,), (group,))))
+        assert area.row(group) == pytest.approx((width, height), abs=1e-9), group.name
+
+
+def test_ccii_within_its_target():
+    assert area.cell(cells.ccii()) <= 1000
 
 
 def test_garbled_row_refused():
@@ -206,10 +202,6 @@ def test_equal_areas_go_to_fewer_columns():
 
 # unit arrays at the pitch through the kit's DRC decks
 
-DECKS = {
-    "main": ("ihp-sg13g2.drc", ["-rd", "no_feol=true", "-rd", "no_density=true"]),
-    "extra": ("rule_decks/sg13g2_maximal.drc", []),
-}
 OFFSET = 100000
 
 
@@ -244,32 +236,14 @@ def _trial_arrays(path):
     layout.write(str(path))
 
 
-def _markers(report):
-    """Rule name and array index of every marker in a KLayout report."""
-    found = []
-    for item in ElementTree.parse(report).getroot().iter("item"):
-        rule = item.findtext("category").strip("'")
-        value = item.findtext("values/value") or ""
-        numbers = re.findall(r"-?\d+\.?\d*", value.split(":", 1)[-1])
-        found.append((rule, round(float(numbers[0]) * 1000 / OFFSET) if numbers else None))
-    return found
-
-
 @pytest.fixture(scope="module")
 def trial(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drc")
     gds = folder / "trial.gds"
     _trial_arrays(gds)
-    decks = kit.load().klayout_tech / "tech" / "drc"
     markers = {}
-    for name, (deck, options) in DECKS.items():
-        report = folder / f"{name}.lyrdb"
-        run = subprocess.run(["klayout", "-b", "-r", str(decks / deck), "-rd", f"input={gds}", "-rd", f"report={report}",
-                              "-rd", "topcell=trial", "-rd", "thr=1", "-rd", "run_mode=flat", "-rd", "log=/dev/null",
-                              *options], capture_output=True, text=True, timeout=300)
-        assert run.returncode == 0, run.stderr[-2000:]
-        assert report.is_file(), f"the {name} deck wrote no report"
-        markers[name] = _markers(report)
+    for name, (deck, options) in drcrun.DECKS.items():
+        markers[name] = drcrun.markers(drcrun.run(gds, "trial", folder, name, deck, options), OFFSET)
     return markers
 
 

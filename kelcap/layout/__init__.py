@@ -1,87 +1,93 @@
-"""Layout of the drawn cells: MOS rows in guard rings, a Metal3 trunk per net, and MIM caps."""
+"""Layout of the drawn cells from their compact placement (kelcap.layout.place)."""
 
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells
+from .. import cells, kit
 from . import rules as r
 from .cap import draw_cap
 from .describe import check, load
-from .draw import Canvas, LayoutError
+from .draw import Canvas, LayoutError, even
 from .order import pair_order
+from .place import plan
 from .row import draw_row
 
-__all__ = ["LayoutError", "build", "check", "load", "pair_order", "write"]
+# long enough for the Metal2 area rule (M2.d, 0.144 um2) while only a via high
+TIE_PAD = 760
 
-VIAS = {"Metal2": "Via2", "Metal4": "Via3"}
+__all__ = ["LayoutError", "build", "check", "load", "pair_order", "plan", "write"]
 
 
-def _place(top, block, x, y):
-    """Place block with its outline's lower left corner at (x, y); returns the shift."""
-    shift = db.Trans(x - block.box.left, y - block.box.bottom)
-    top.insert(db.CellInstArray(block.cell.cell_index(), shift))
-    return shift
+def draw_well(canvas, well):
+    half = r.RING_ACTIV // 2
+    boxes = [db.Box(well.left - half, y - half, well.right + half, y + half) for y in well.horizontal]
+    columns = [(well.left, well.bottom, well.top), (well.right, well.bottom, well.top), *well.vertical]
+    boxes += [db.Box(x - half, y0 - half, x + half, y1 + half) for x, y0, y1 in columns]
+    taps = db.Region()
+    for box in boxes:
+        taps.insert(box)
+    taps.merge()
+    canvas.shapes("Activ").insert(taps)
+    canvas.shapes("Metal1").insert(taps.sized(-(r.RING_ACTIV - r.RING_METAL) // 2))
+
+    # contacts along the bars; the vertical ones stop short of the horizontal bars
+    for y in well.horizontal:
+        for x in even(well.left, well.right, r.RING_CONT_PITCH):
+            canvas.square("Cont", x, y, r.CONT)
+    for x, y0, y1 in columns:
+        for y in even(y0, y1, r.RING_CONT_PITCH):
+            if min(abs(y - bar) for bar in well.horizontal) >= 450:
+                canvas.square("Cont", x, y, r.CONT)
+
+    if well.kind == kit.PMOS:
+        canvas.box("NWell", *well.outer)
+    else:
+        canvas.shapes("pSD").insert(taps.sized(r.PSD_OVER_TAP))
 
 
 def build(cell):
     check(cell)
+    placement = plan(cell)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell.name)
     canvas = Canvas(layout, top)
 
-    # rows, stacked upwards
-    wires = []
-    y = 0
-    right = 0
-    for group in cell.groups:
-        block = draw_row(layout, f"{cell.name}_{group.name}", group)
-        shift = _place(top, block, 0, y)
-        wires += [(track.net, track.layer, shift.disp.y + track.y, shift.disp.x + track.end) for track in block.tracks]
-        y += block.box.height() + r.ROW_GAP
-        right = max(right, block.box.width())
+    for well in placement.wells:
+        draw_well(canvas, well)
+    for placed in placement.rows:
+        draw_row(canvas, placed)
 
-    # one trunk per net in the channel
-    nets = list(dict.fromkeys(net for net, *_ in wires))
-    for cap in cell.caps:
-        nets += [net for net in (cap.plus, cap.minus) if net not in nets]
-    channel = right + r.CHANNEL_GAP
-    trunk = {net: channel + r.TRUNK // 2 + index * r.TRUNK_PITCH for index, net in enumerate(nets)}
+    # Metal2 tracks, Metal3 trunks, Metal4 straps and their vias
+    for net, y, x0, x1 in placement.tracks:
+        canvas.box("Metal2", x0, y - r.TRACK // 2, x1, y + r.TRACK // 2)
+    for net, (x, y0, y1) in placement.trunks.items():
+        canvas.box("Metal3", x - r.TRUNK // 2, y0 - r.VIA // 2 - r.VIA_END, x + r.TRUNK // 2, y1 + r.VIA // 2 + r.VIA_END)
+    for net, y, x0, x1 in placement.straps:
+        canvas.box("Metal4", x0, y - r.TRACK // 2, x1, y + r.TRACK // 2)
+    for layer, x, y in dict.fromkeys(placement.vias):
+        canvas.square(layer, x, y, r.VIA)
 
-    # caps, beyond the channel
-    y = 0
-    beyond = channel + len(nets) * r.TRUNK_PITCH + r.CAP_GAP
-    for cap in cell.caps:
+    # ring edges up to their trunks
+    for net, x, y in placement.ties:
+        canvas.square("Via1", x, y, r.VIA)
+        canvas.box("Metal2", x - TIE_PAD // 2, y - r.VIA // 2 - 5, x + TIE_PAD // 2, y + r.VIA // 2 + 5)
+        canvas.square("Via2", x, y, r.VIA)
+
+    # caps over the devices
+    for cap, x, y in placement.caps:
         block = draw_cap(layout, f"{cell.name}_{cap.name}", cap)
-        shift = _place(top, block, beyond, y)
-        wires += [(track.net, track.layer, shift.disp.y + track.y, shift.disp.x + track.end) for track in block.tracks]
-        y += block.box.height() + r.CAP_GAP
+        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
 
-    # wires onto the trunks
-    reach = {}
-    for net, layer, y, end in wires:
-        x = trunk[net]
-        low, high = sorted((end, x))
-        canvas.box(layer, low - r.TRUNK // 2, y - r.TRACK // 2, high + r.TRUNK // 2, y + r.TRACK // 2)
-        canvas.square(VIAS[layer], x, y, r.VIA)
-        reach.setdefault(net, []).append(y)
-    for net, ys in reach.items():
-        x = trunk[net]
-        bottom = min(ys) - r.TRUNK_END
-        top_end = max(ys) + r.TRUNK_END
-        canvas.box("Metal3", x - r.TRUNK // 2, bottom, x + r.TRUNK // 2, top_end)
-
-    # port labels on the trunks
+    # port labels halfway along the trunks
     for port in cell.ports:
-        x = trunk[port]
-        ys = reach[port]
-        y = (min(ys) + max(ys)) // 2 // r.GRID * r.GRID
+        x, y0, y1 = placement.trunks[port]
+        y = (y0 + y1) // 2 // r.GRID * r.GRID
         canvas.box("Metal3.pin", x - r.TRUNK // 2, y - r.TRUNK // 2, x + r.TRUNK // 2, y + r.TRUNK // 2)
         canvas.text("Metal3.text", port, x, y)
 
-    box = top.bbox()
-    canvas.box("prBoundary", box.left, box.bottom, box.right, box.top)
+    canvas.box("prBoundary", *placement.outline)
     return layout
 
 

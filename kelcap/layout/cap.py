@@ -1,9 +1,40 @@
 """A cap_cmim: Metal5 bottom plate, MIM, TopVia1 array and TopMetal1 top plate."""
 
+from typing import NamedTuple
+
 import klayout.db as db
 
 from . import rules as r
 from .draw import Block, Canvas, Track, nm, spread
+
+
+class Frame(NamedTuple):
+    """Outline of a drawn cap in nm about its MIM's lower left corner, and its Metal4 terminals."""
+
+    left: int
+    bottom: int
+    right: int
+    top: int
+    plus_y: int
+    minus_y: int
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+
+def frame(cap):
+    width, height = nm(cap.w), nm(cap.l)
+    over_y = max(r.TM1_OVER_MIM, -(-(r.TM1_MIN - height) // 2))
+    plus_y = max(height + over_y - r.TM1_MIN // 2, r.ISLAND)
+    left = r.ISLAND_RIGHT - r.ISLAND // 2 - r.TOPVIA // 2 - r.TOPVIA_IN_TM1
+    bottom = -r.MIM_IN_M5
+    top = max(height + r.MIM_IN_M5, plus_y + r.TM1_MIN // 2)
+    return Frame(left, bottom, width + r.MIM_IN_M5, top, plus_y, bottom + r.TRACK // 2)
 
 
 def draw_cap(layout, name, cap):
@@ -11,6 +42,7 @@ def draw_cap(layout, name, cap):
     canvas = Canvas(layout, cell)
     width, height = nm(cap.w), nm(cap.l)
     half_via = r.VIA // 2
+    outline = frame(cap)
 
     # plates
     canvas.box("MIM", 0, 0, width, height)
@@ -48,5 +80,5 @@ def draw_cap(layout, name, cap):
                r.VIA4_COLUMN + r.TRACK // 2, column[-1] + half_via + r.VIA_END)
     canvas.box("Metal4", tm1_left, minus_y - r.TRACK // 2, r.VIA4_COLUMN, minus_y + r.TRACK // 2)
 
-    box = db.Box(tm1_left, bottom.bottom, bottom.right, max(bottom.top, plus_y + r.TM1_MIN // 2))
+    box = db.Box(outline.left, outline.bottom, outline.right, outline.top)
     return Block(cell, box, [Track(cap.plus, "Metal4", plus_y, tm1_left), Track(cap.minus, "Metal4", minus_y, tm1_left)])

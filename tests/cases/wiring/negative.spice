@@ -1,0 +1,4 @@
+* a negative wiring capacitor
+.subckt negative X VSS
+Cw0 X VSS -2f
+.ends negative

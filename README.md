@@ -49,6 +49,10 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 `make` builds netlists and layouts. CI runs every generator of a committed file and fails when
 the file it writes differs from the committed one. `python3 -m kelcap.fingers NETLIST GDS` compares the fingers
 of a netlist with the gates of a layout by device kind, finger width and length.
+`python3 -m kelcap.wiring NETLIST --nets X GA GN Z --report REPORT --cell ccii` reads the Cw
+lines of a netlist extracted by Magic and prints each net's wiring capacitance to VSS and to
+its largest coupling partners. With `--report` it fails when the sum of every Cw line is more
+than 0.5 % away from the figure `ccii.wiring_fF` of signoff's `report.json`.
 
 ## Layout of the repository
 
