@@ -8,10 +8,10 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py kelcap/design.py data/design/integrator.toml
+build/netlist/%.spice: kelcap/cells.py kelcap/netlist.py kelcap/design.py $(wildcard kelcap/layout/*.py) data/design/integrator.toml
 	$(PYTHON) -m kelcap.netlist $* --out build/netlist
 
-build/gds/%.gds: kelcap/cells.py kelcap/kit.py $(wildcard kelcap/layout/*.py) data/design/integrator.toml
+build/gds/%.gds: kelcap/cells.py kelcap/design.py kelcap/kit.py $(wildcard kelcap/layout/*.py) data/design/integrator.toml
 	$(PYTHON) -m kelcap.layout $* --out build/gds
 
 # committed tables and documents, regenerated here and compared in CI
@@ -45,7 +45,12 @@ test: netlists
 signoff: all
 	signoff run signoff/integrator.toml
 
+# wiring capacitance of the CCII's loop nodes in the last sign-off's extraction
+wiring:
+	$(PYTHON) -m kelcap.wiring build/signoff/integrator/netlists/ccii.spice --nets X GA GN Z D2 \
+		--report build/signoff/integrator/report.json --cell ccii
+
 clean:
 	rm -rf build
 
-.PHONY: all netlists layouts headroom tables devices ports model size setup test signoff clean
+.PHONY: all netlists layouts headroom tables devices ports model size setup test signoff wiring clean

@@ -55,8 +55,8 @@ ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
      - supply
      - 1.2 V and 0 V
 
-The sizes below are the first cut's (``cells.FIRST_CUT``), and every figure in this note was
-measured on them. Since the sizer, ``make`` draws the cell at the sizes of the design that
+The sizes below are the first cut's (``cells.FIRST_CUT``), and every figure in this note up to
+the section "Layout" was measured on them. Since the sizer, ``make`` draws the cell at the sizes of the design that
 ``data/design/integrator.toml`` names (``doc/sizing.rst``). That is now the sizer's noise
 design, with MB of 12 fingers, MT of 24, the PMOS mirror at 0.5 µm, MN and MP of 8 fingers and
 the Z copies of 6 (α0 = 0.75), so the output devices carry 6.7 µA and the Z devices 5 µA. The
@@ -364,6 +364,194 @@ margin from the X loop, and the extracted cell still rings at 19.5 ns. The charg
 MP and MPZ (and MN and MNZ) seeing different drain voltages while X swings and Z does not, so the
 copy error grows with the charge moved. This is the signal-dependent coefficient error that the
 swing bench must measure at ±0.4 V transfers (second plan review, case 3).
+
+Layout
+------
+
+The cell is drawn by the compact placer (``kelcap/layout/place.py``) as an analog designer
+would draw it by hand. The PMOS well sits above the substrate rows, and each is a ladder of tap
+bars inside one ring, so every row has a body tie within a few microns and no wide well needs
+inner ties for LU.a. Between the bars, the tiers hold compartments side by side. A tier holds one
+or two decks, and the two rows of a deck turn their strips towards the bars. Source strips on
+the bulk net then end in a bar and need no track, and when both rows have the same gates at the
+same places they share the gate tracks between them. Metal2 tracks run over the rows, one Metal3
+trunk a net crosses them, and CC and CM sit on top with Metal4 straps to the GA, GN and XM
+trunks.
+
+The floorplan is written in ``cells.ccii`` and the placer chooses the number of rows of every
+tier for the least outline. The input pair and the two copy pairs have compartments, and so
+rings, of their own. Their two rows are the same row turned by 180 degrees, so every device has
+its centroid at the compartment's centre in both directions.
+
+.. list-table:: Floorplan of the CCII, top to bottom
+   :header-rows: 1
+
+   * - Tier
+     - Compartments
+     - Rows
+   * - PMOS 1
+     - MS
+     - 1
+   * - PMOS 2
+     - MP with MPZ (centroid), M3 with M4
+     - 2
+   * - substrate 1
+     - M1 with M2 (centroid), MN with MNZ (centroid)
+     - 2
+   * - substrate 2
+     - MB with MT
+     - 2
+   * - substrate 3
+     - MRB with MR, MZ
+     - 2
+
+Dummy fingers end the rows of matched groups only, so MS and MZ have none. A dummy's gate and
+outer side sit on the source net, which keeps it off without a wire to the other rail. MNZ and
+MPZ have three fingers a row, so each of their rows ends on a single MNZ or MPZ finger whose
+drain is the row's last strip. The dummy beyond it is an off device on Z, four in all, which add
+1.7 fF to CZ on the schematic (7.0 against 5.3 fF from the tables at tt). The port equations do
+not hold them yet (``open:test:ccii_cz_dummies``).
+
+Over or beside
+~~~~~~~~~~~~~~
+
+CC and CM could stand in a column beside the rows or on top of them. We drew both and signed
+both off at the noise design's sizes (``signoff run``, all three corners, worst corner given).
+
+.. list-table:: CC and CM beside the rows and over them, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Beside
+     - Over
+   * - ``ccii.area_um2``
+     - 1182.5
+     - 648.3
+   * - wiring (fF)
+     - 110.8
+     - 115.0
+   * - CX (fF)
+     - 55.7
+     - 57.4
+   * - β bandwidth (MHz)
+     - 256
+     - 260
+   * - transfer error (%)
+     - 8.41
+     - 8.34
+   * - X overshoot (%)
+     - 69.5
+     - 69.4
+   * - GN shift (mV)
+     - 51.5
+     - 49.8
+   * - Z noise (µV)
+     - 606
+     - 607
+
+The caps over the rows add 4 fF of wiring, mostly from the GA plates to the trunks below, and
+move no figure by more than 3 %, while they save 45 % of the outline. So they sit over the
+rows. (The comparison was run before the gate lines were lengthened for M1.d, which grew the
+outline of the drawn cell from 648.3 to 650.7 µm².)
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+The first drawing stood every row in its own ring in one column, with the tracks beside the
+rows, the trunks in a channel and the caps in a column of their own. Both were signed off at the
+noise design's sizes, and ``make wiring`` reads each net's wiring capacitance from the extracted
+netlist (``kelcap/wiring.py``, whose total matches ``ccii.wiring_fF``).
+
+.. list-table:: Wiring capacitance, to VSS and to other nets together, extracted
+   :header-rows: 1
+
+   * - Net
+     - One column (fF)
+     - Compact (fF)
+   * - X
+     - 63.7
+     - 19.1
+   * - GA
+     - 68.4
+     - 29.0
+   * - GN
+     - 32.8
+     - 12.9
+   * - Z
+     - 24.0
+     - 11.1
+   * - D2
+     - 60.4
+     - 19.8
+   * - all nets
+     - 316.1
+     - 115.0
+
+.. list-table:: Extracted CCII rows, worst of tt, slow_hot and fast_cold
+   :header-rows: 1
+
+   * - Row
+     - One column
+     - Compact
+   * - ``ccii.area_um2``
+     - 4148.6
+     - 650.7
+   * - RX (Ω)
+     - 434
+     - 420
+   * - CX (fF)
+     - 101.8
+     - 57.4
+   * - RZ (kΩ)
+     - 220
+     - 220
+   * - CZ (fF)
+     - 32.4
+     - 18.6
+   * - CY (fF)
+     - 29.7
+     - 21.4
+   * - β bandwidth (MHz)
+     - 159
+     - 260
+   * - α bandwidth (MHz)
+     - 244
+     - 424
+   * - transfer error (%)
+     - 24.4
+     - 8.34
+   * - copy spread (%)
+     - 45.7
+     - 21.2
+   * - copy change with Z (%)
+     - 8.73
+     - 6.48
+   * - GN shift (mV)
+     - 33.5
+     - 49.8
+   * - supply rise (%)
+     - 23.8
+     - 22.6
+   * - X overshoot (%)
+     - 88.4
+     - 69.4
+   * - Z noise per sample (µV)
+     - 678
+     - 607
+
+Every row but one is better by its worst corner. Two corners move the wrong way inside better
+worst figures: the copy spread at slow_hot (18.8 to 21.2 %) and the supply rise at slow_hot (14.9
+to 19.9 %).
+
+The GN shift grows at every corner (26 to 33 mV before, 43 to 50 mV now), because GN has less
+capacitance for CC to work into. GN swings 7 to 9 % more each transfer, MR's peak VGS rises by
+about 25 mV, and MR pumps GN harder. Ngspice runs of ``ccii_hold`` on the extracted netlists at
+slow_hot show it: with GN's old couplings added back, the compact cell reads 33.9 mV, and with
+every net's old couplings 33.0 mV, against 33.5 mV for the old drawing. About 5 fF of the old
+GN capacitance was coupling to VR, which let MR's gate follow GN down, and that alone is worth
+10 mV. Tying the dummy gates to VSS again changes nothing (49.8 mV). The supply rise follows the
+GN shift. We leave the parasitics as they are, because the cure is a symmetric hold for GN in
+the CCII's second cut, and ``open:ccii:gn_shift`` stays listed.
 
 Open points
 -----------

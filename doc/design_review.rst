@@ -325,3 +325,48 @@ MIM rules. Rows 13 and 14 shaped the sizer. What the sizer found on the first cu
        headroom table's own evaluation.
      - ``tests/test_sizing.py`` holds the sizer's headroom against the simulated table; the
        stretch row ``ccii_rz_for_gain``. The second cut's stacks wait for it.
+
+Layout density
+--------------
+
+After the sizer's noise design was drawn, one more reviewer accounted for the drawn CCII's area
+from its GDS and the kit's rules, and a second review of the plan's changed parts read the
+compact placement. Both findings below are answered by the compact placer. The other findings
+of those reviews (the X loop's noise, the noise bench and its sources) belong to the CCII's
+second cut and to the noise bench, and come into this table with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The drawn CCII takes 4148.6 µm² for 98 µm² of device Activ. Rows stand in one column,
+       each in its own ring, with empty space beside the shorter rows, a cap column, a Metal3
+       trunk channel, Metal2 track bands off the devices, 2 µm row gaps and ring margins. The
+       sizer counts four CCII-sized cells with wiring at about 18,000 µm².
+     - blocker
+     - The compact placer (``kelcap/layout/place.py``): a ladder of tap bars a well, rows
+       folded and turned towards the bars, tracks over the rows, one trunk a net, the caps over
+       the devices, copy pairs in two-dimensional common centroid. The sizer's area is the
+       placer's own outline.
+     - ``signoff run``: ``ccii.area_um2`` 650.7 µm², DRC, LVS and extraction passing; the
+       extracted rows before and after in ``doc/ccii.rst`` ("Layout"), the GN shift worse and
+       listed. ``tests/test_sizing_area.py``: the model equals the drawn outline exactly on four
+       cells and every single group, and the CCII is within 1000 µm².
+   * - 25
+     - One ring per well and bulk, with matched groups keeping their own ring "where their match
+       needs one", leaves a layout check either failing the compact CCII or checking nothing,
+       and one ring per NWell meets LU.a only for wells under 40 µm across.
+     - minor
+     - The input pair and the copy pairs have compartments of their own, each a closed hole of
+       the tap bars; every other row sits in a hole of its well's ladder, so no P+ Activ is far
+       from a tie.
+     - ``tests/test_layout.py``: every device in a closed hole of the tap Activ, the three pairs
+       each alone in theirs, an opened ring found, every PMOS diffusion within 20 µm of a tie;
+       the kit's deck clean on two described cells. The GDS-only layout check comes with the
+       tiler (``unbuilt:flow:layout_check``).

@@ -105,10 +105,10 @@ Area
 The array holds both halves' Cin and Cint, one slot for each fractional part and four CMFB
 units, in a near-square grid with a whole ring of dummies, at the pitch that the kit's MIM,
 Metal5, TopMetal1 and TopVia2 rules allow with the plates wired over and under the units
-(``kelcap/layout/array.py``). Each half adds a CCII at the area that the layout generator
-draws (``kelcap.sizing.area``, which matches the drawn GDS exactly on every cell tried), a
-buffer counted as a CCII, and its switches as rows of the row generator. The transistor part
-gets 25 % for wiring between the cells. While the optimiser works the array is a square of a
+(``kelcap/layout/array.py``). Each half adds a CCII at the outline of the compact placer's own
+plan (``kelcap.layout.place``, so the model and the drawn GDS agree exactly), a buffer counted
+as a CCII, and its switches, each group as the placer draws it alone in a ring. The transistor
+part gets 25 % for wiring between the cells. While the optimiser works the array is a square of a
 continuous slot count, and the rounded design takes the tiler's own grid.
 
 Headroom and copy error
@@ -149,32 +149,42 @@ What the first cut allows
 
 With the first cut's CCII no design meets every row. The tables below are those that
 ``make size`` wrote at the commit that holds this text (also ``doc/sizing/tables.rst``). A run
-took 220 s on this machine pinned to two cores with two workers (``README.md``).
+took 302 s on this machine pinned to two cores with two workers (``README.md``).
 
 The noise row is out of reach by a wide margin. Holding settling and supply, the least noise
 is about 500 µV at slow_hot, with Cin near 2.5 pF, α0 of 0.75 and 5 to 7 µA in the output
 devices. The Z current noise is 6.9 pA/√Hz white-equivalent where the row allows 1.5, so more
 Cin buys little: the X loop's noise peak grows with the capacitor on X, and the switches that
 keep the transfer settled at a larger Cin cost supply current that the buffer also needs. The
-trade-off table shows no design under 600 µV that holds settling and supply, and 36,400 µm² at
-600 µV.
+trade-off table shows no design at 400 µV or below that holds settling and supply.
 
 The gain row is out of reach too. RZ is 0.2 to 0.3 MΩ, and the Z node with its switches holds
 about 16 fF, which alone takes most of the 0.25 % leak that 40 dB allows at Cint = 7.6 pF. The
 coefficient row misses by the copy error of the shared-gate Z mirrors (up to 2.7 % over the Z
 range at the noise design's lengths).
 
-The area row can be met only by giving up noise. Four CCII-sized cells (two CCIIs and two
-buffers counted as CCIIs) with their wiring allowance take about 18,000 µm² at the layout
-generator's present pitch, so the least-noise design within the area has Cin of 0.2 pF and
-4.5 mV of noise.
+The area row now costs little noise. With the compact placement a CCII takes 650.7 µm²
+instead of 4148.6, and the transistor part of the block (two CCIIs, two buffers counted as
+CCIIs and the switches of both halves, with the wiring allowance) falls from about 28,200 µm²
+to 7,000 µm² at the noise design's switches. The noise design keeps its sizes and falls from
+52,640 to 31,510 µm², and the area design, the least noise within 23,810 µm², moves from
+4.7 mV at Cin = 0.2 pF to 550 µV at slow_hot with Cin = 2.2 pF and α0 of 0.5. So the noise and
+gain rows, which the CCII's second cut must win, are what keeps the block from its
+specification, and the area row no longer is.
+
+The trade-off table is the continuous optimum of the noise design's family, started from that
+family's least-noise point. Its 600 µV and 800 µV targets stop at that point (31,412 µm² and
+502 µV, before 36,439 µm² and 600 µV), although the area search holds 522 µV in 23,810 µm² in
+the same family before rounding. SLSQP does not leave the least-noise point when the noise
+target is slack, so the table overstates the area of the slack targets.
 
 The drawn cell at the noise design's sizes shows what the models leave out. After extraction
 ``signoff run`` reads a transfer error of 7 to 24 % at 19.5 ns on ``ccii_transfer`` and 55 to
 88 % overshoot on ``ccii_loop``, where the schematic reads 0.24 % at tt. The settling model is
 a small-signal two-pole one and knows nothing of the X loop's margin or of slewing, so at the
-sizer's lower output currents it is far too hopeful (``signoff/pending``). The cell's area, on
-the other hand, is 4148.6 µm² both in the model and as ``ccii.area_um2`` of that run.
+sizer's lower output currents it is far too hopeful (``signoff/pending``). The compact cell
+settles better, 3.2 to 8.3 %, but the margin is still missing (``doc/ccii.rst``, "Layout").
+The cell's area, on the other hand, is 650.7 µm² both in the model and as ``ccii.area_um2``.
 
 The targets are what the CCII's second cut must reach at the noise design's point: a Z-noise
 density near a quarter of today's, RZ above 6 MΩ or much less capacitance on Z, and a copy

@@ -30,6 +30,9 @@ GATE_SLOT = 330
 STRIP_SLOT = 300
 SLOT_PITCH = 600
 VIA_REACH = r.VIA // 2 + r.VIA_END
+# shortest Metal1 line that keeps the area rule (M1.d, 0.09 um2), and the reach of a gate line that length
+MIN_METAL = 350
+GATE_REACH = GATE_SLOT - VIA_REACH + MIN_METAL
 
 # clearances to the centre line of a tap bar
 BAR_CLEAR = 500
@@ -206,7 +209,7 @@ def _strip_gap(finger_w, count):
 
 
 def _gate_reach(count):
-    return max(PAD_BOTTOM, GATE_SLOT + SLOT_PITCH * (count - 1) + r.TRACK // 2) if count else PAD_BOTTOM
+    return max(PAD_BOTTOM, GATE_REACH, GATE_SLOT + SLOT_PITCH * (count - 1) + r.TRACK // 2) if count else PAD_BOTTOM
 
 
 def _deck(contents, bands):

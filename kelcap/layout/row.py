@@ -2,11 +2,7 @@
 
 from . import rules as r
 from .draw import spread
-from .place import PAD_BOTTOM, PAD_METAL, VIA_REACH, gate_x, strip_x
-
-
-# shortest strip that keeps the Metal1 area rule (M1.d, 0.09 um2)
-MIN_STRIP = 350
+from .place import MIN_METAL, PAD_BOTTOM, PAD_METAL, VIA_REACH, gate_x, strip_x
 
 
 def draw_row(canvas, placed):
@@ -53,7 +49,7 @@ def draw_row(canvas, placed):
             raise ValueError(f"strip net {net} of {group.name} has no track")
         if index in outer:
             low = -PAD_METAL[1]
-        high = max(high, low + MIN_STRIP)
+        high = max(high, low + MIN_METAL)
         box("Metal1", x - half, low, x + half, high)
 
     # gates, contacted on pads beyond the diffusion
@@ -72,7 +68,8 @@ def draw_row(canvas, placed):
         box("Metal1", pad_left, -PAD_METAL[1], pad_right, -PAD_METAL[0])
         if device:
             local = (placed.gate_slots[net] - placed.edge) * placed.sense
-            box("Metal1", x - half, min(-PAD_METAL[1], local - VIA_REACH), x + half, max(-PAD_METAL[0], local + VIA_REACH))
+            top = max(-PAD_METAL[0], local + VIA_REACH)
+            box("Metal1", x - half, min(-PAD_METAL[1], local - VIA_REACH, top - MIN_METAL), x + half, top)
             via(x, placed.gate_slots[net])
         else:
             strip = strip_x(placed, outer_strip(row, index))

@@ -45,14 +45,27 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
+| Wiring capacitance | `make wiring` | printed: the wiring capacitance of X, GA, GN, Z and D2 in the last sign-off's extraction |
 
 `make` builds netlists and layouts. CI runs every generator of a committed file and fails when
 the file it writes differs from the committed one. `python3 -m kelcap.fingers NETLIST GDS` compares the fingers
 of a netlist with the gates of a layout by device kind, finger width and length.
-`python3 -m kelcap.wiring NETLIST --nets X GA GN Z --report REPORT --cell ccii` reads the Cw
-lines of a netlist extracted by Magic and prints each net's wiring capacitance to VSS and to
-its largest coupling partners. With `--report` it fails when the sum of every Cw line is more
-than 0.5 % away from the figure `ccii.wiring_fF` of signoff's `report.json`.
+`make wiring` (`python3 -m kelcap.wiring`) reads the Cw lines of a netlist extracted by Magic
+and prints each net's wiring capacitance to VSS and to its largest coupling partners. It fails
+when the sum of every Cw line is more than 0.5 % away from `ccii.wiring_fF` of signoff's
+`report.json`, so our figure is held against signoff's at every CI run.
+
+## Layout
+
+`kelcap.layout.place` places a cell as an analog designer draws one: a ladder of tap bars in one
+ring a well, rows turned towards the bars so that source strips end in them, matched pairs in
+compartments of their own with the two rows turned by 180 degrees (two-dimensional common
+centroid), Metal2 tracks over the rows, one Metal3 trunk a net, and the caps over the devices.
+The cell description names the floorplan's tiers and compartments, and the placer chooses the
+rows of each tier for the least outline. The same plan gives the layout, the netlist's dummy
+fingers and the sizer's area, so the three cannot drift apart. The sized CCII takes 650.7 µm²
+(`ccii.area_um2` of `signoff run`), where the first drawing, with every row in its own ring in
+one column, took 4148.6 µm² (`doc/ccii.rst`, "Layout").
 
 ## Layout of the repository
 
@@ -110,13 +123,14 @@ network (`doc/sizing.rst`). It writes `data/design/integrator.toml`, and `kelcap
 the CCII from the design that file names, so `make` netlists and draws the sized cell. With the
 first cut's CCII no design meets every row. The sizer says so, writes a noise design and an area
 design, and prints the figures the CCII's second cut must reach. `--workers` sets the processes
-it uses (two by default); the result does not depend on it (runs with two and with six workers
+it uses (two by default); the result does not depend on it (runs with two and with four workers
 wrote the same files).
 
-On this machine pinned to two cores, with two workers, a sizing run took 220 s of wall time
-(348 s of CPU, 420 MiB at peak, one timed whole-process run). In the same timing run, one
-schematic run of the CCII's port bench at tt (`signoff sim signoff/integrator.toml ccii_ports
---schematic --corner tt -j 1`) took 0.90 s, so a whole sizing costs about as much as 245 runs of
-that one bench at one corner. Each design point the optimiser tries needs the port, noise and
-transfer figures at four corners, which from a simulation would take several benches a corner.
+On this machine pinned to two cores, with two workers, a sizing run took 302 s of wall time
+(489 s of CPU, 357 MiB at peak in one process, one timed whole-process run). Pinned the same
+way, one schematic run of the CCII's port bench at tt (`signoff sim signoff/integrator.toml
+ccii_ports --schematic --corner tt -j 1`) took 1.40 s (median of three, 1.30 to 1.43 s), so a
+whole sizing costs about as much as 215 runs of that one bench at one corner. Each design point
+the optimiser tries needs the port, noise and transfer figures at four corners, which from a
+simulation would take several benches a corner.
 
