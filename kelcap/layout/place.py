@@ -40,10 +40,13 @@ ACTIV_TO_BAR = 560
 GATE_TO_BAR = 700
 SHARED_GATES = 2 * PAD_BOTTOM + 180
 ROW_SPACE = 600
+METAL2_SPACE = 210
 
 # NWell to the substrate ring (NW.f), and to an NWell on another net (NW.b1)
 NWELL_TO_PTAP = 240
 NWELL_TO_NWELL = 1800
+# two substrate rings side by side keep their pSD apart (pSD.b)
+PSD_SPACE = 310
 
 # shortest Metal2 track that keeps the area rule (M2.d, 0.144 um2)
 MIN_TRACK = 500
@@ -173,6 +176,7 @@ class Deck:
     gate_nets: dict     # band -> tuple of nets with a gate track (the shared deck keeps one list)
     finger_w: dict      # band -> widest diffusion
     height: int = 0
+    middle: int = 0     # between the two gate-side edges
     edges: dict = field(default_factory=dict)  # band -> gate-side edge above the deck's bottom bar
 
 
@@ -243,7 +247,7 @@ def _deck(contents, bands):
         gate_nets = {low: gates, high: gates}
     else:
         gate_nets = {low: nets(low, "gate"), high: nets(high, "gate")}
-        middle = _gate_reach(len(gate_nets[low])) + _gate_reach(len(gate_nets[high])) + 210
+        middle = _gate_reach(len(gate_nets[low])) + _gate_reach(len(gate_nets[high])) + METAL2_SPACE
     deck = Deck(bands, shared, strip_nets, gate_nets, widths)
     bottom = _strip_gap(widths[low], len(strip_nets[low]))
     deck.edges = {low: bottom, high: bottom + middle}
@@ -381,7 +385,7 @@ def _well_gap(upper, lower):
         return 2 * (half + r.NWELL_OVER_TAP) + NWELL_TO_NWELL
     if kit.PMOS in (upper[0], lower[0]):
         return 2 * half + r.NWELL_OVER_TAP + NWELL_TO_PTAP
-    return 2 * half + 2 * r.PSD_OVER_TAP + 310
+    return 2 * half + 2 * r.PSD_OVER_TAP + PSD_SPACE
 
 
 def _caps_frame(cell):
@@ -583,8 +587,8 @@ def _route(result, caps):
     for (net, y), xs in points.items():
         x = taken[net]
         low_x, high_x = min(*xs, x) - VIA_REACH, max(*xs, x) + VIA_REACH
-        short = max(MIN_TRACK - (high_x - low_x), 0)
-        result.tracks.append((net, y, low_x - short // 2 // r.GRID * r.GRID, high_x + -(-short // 2 // r.GRID) * r.GRID))
+        grow = -(-max(MIN_TRACK - (high_x - low_x), 0) // (2 * r.GRID)) * r.GRID
+        result.tracks.append((net, y, low_x - grow, high_x + grow))
         result.vias.append(("Via2", x, y))
         result.vias += [("Via1", item, y) for item in xs]
     for net, ys in ties.items():
