@@ -77,8 +77,8 @@ def build(cell):
 
     # caps over the devices
     for cap, x, y in placement.caps:
-        block = draw_cap(layout, f"{cell.name}_{cap.name}", cap)
-        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(x, y)))
+        drawn = draw_cap(layout, f"{cell.name}_{cap.name}", cap)
+        top.insert(db.CellInstArray(drawn.cell_index(), db.Trans(x, y)))
 
     # port labels halfway along the trunks
     for port in cell.ports:

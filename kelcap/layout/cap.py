@@ -5,7 +5,7 @@ from typing import NamedTuple
 import klayout.db as db
 
 from . import rules as r
-from .draw import Block, Canvas, Track, nm, spread
+from .draw import Canvas, nm, spread
 
 
 class Frame(NamedTuple):
@@ -57,9 +57,8 @@ def draw_cap(layout, name, cap):
             canvas.square("TopVia1", x, y, r.TOPVIA)
 
     # top plate down to Metal4 through an island of Metal5
-    plus_y = max(height + over_y - r.TM1_MIN // 2, r.ISLAND)
+    plus_y, tm1_left = outline.plus_y, outline.left
     island = r.ISLAND_RIGHT - r.ISLAND // 2
-    tm1_left = island - r.TOPVIA // 2 - r.TOPVIA_IN_TM1
     # The plate and its arm share their right edge, because a short jog between
     # them would break the 1.64 um width of TopMetal1.
     plate = db.Region(db.Box(-over_x, -over_y, width + over_x, height + over_y))
@@ -71,7 +70,7 @@ def draw_cap(layout, name, cap):
     canvas.box("Metal4", tm1_left, plus_y - r.TRACK // 2, island + half_via + r.VIA_END, plus_y + r.TRACK // 2)
 
     # bottom plate down to Metal4 along its left margin
-    minus_y = -r.MIM_IN_M5 + r.TRACK // 2
+    minus_y = outline.minus_y
     rows = max(1, (height + 2 * r.MIM_IN_M5 - r.TRACK) // r.VIA4_PITCH)
     column = [minus_y + step * r.VIA4_PITCH for step in range(rows)]
     for y in column:
@@ -79,6 +78,4 @@ def draw_cap(layout, name, cap):
     canvas.box("Metal4", r.VIA4_COLUMN - r.TRACK // 2, minus_y - r.TRACK // 2,
                r.VIA4_COLUMN + r.TRACK // 2, column[-1] + half_via + r.VIA_END)
     canvas.box("Metal4", tm1_left, minus_y - r.TRACK // 2, r.VIA4_COLUMN, minus_y + r.TRACK // 2)
-
-    box = db.Box(outline.left, outline.bottom, outline.right, outline.top)
-    return Block(cell, box, [Track(cap.plus, "Metal4", plus_y, tm1_left), Track(cap.minus, "Metal4", minus_y, tm1_left)])
+    return cell

@@ -1,7 +1,5 @@
 """Drawing helpers shared by the rows, the caps and the top cell."""
 
-from dataclasses import dataclass, field
-
 import klayout.db as db
 
 from .. import kit
@@ -34,23 +32,6 @@ def even(low, high, pitch):
     return [snap(low + step * (high - low) / count) for step in range(count + 1)]
 
 
-@dataclass(frozen=True)
-class Track:
-    """A horizontal wire that the top cell carries on to the trunk of its net."""
-
-    net: str
-    layer: str
-    y: int
-    end: int
-
-
-@dataclass
-class Block:
-    cell: db.Cell
-    box: db.Box
-    tracks: list = field(default_factory=list)
-
-
 class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
@@ -64,12 +45,6 @@ class Canvas:
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def ring(self, layer, line, width):
-        """A closed ring of the given width centred on the edges of box line."""
-        outer = line.enlarged(width // 2, width // 2)
-        inner = line.enlarged(-(width // 2), -(width // 2))
-        self.shapes(layer).insert(db.Region(outer) - db.Region(inner))
 
     def text(self, layer, string, x, y):
         self.shapes(layer).insert(db.Text(string, db.Trans(x, y)))
