@@ -33,6 +33,7 @@ model:
 
 size:
 	$(PYTHON) -m kelcap.sizing --doc doc/sizing
+	$(PYTHON) -m kelcap.sizing.deck
 
 setup:
 	apt-get update -qq

@@ -1,17 +1,21 @@
-ccii Z-port current noise and the input-referred noise it leaves per sample
+ccii noise per sample of the charge transfer, windowed and counted once
 
-* X sees the input capacitor of the integrator (1 pF in series with 400 ohm to
-* VCM), Y and Z are held at VCM. The Z current is sensed by a 0 V source and a
-* 1 ohm CCVS, both noiseless, so v(zs) carries the Z current noise alone.
-* The charge noise per sample is the Z noise density weighted by the Z window
-* of 19.5 ns, |T_Z sinc(pi f T_Z)|^2, and integrated from 1 kHz to 5 GHz.
-* Below 1 kHz the flicker adds well under 0.1 %, and above 5 GHz the window
-* leaves about 0.1 % of a white floor. The log sweep ends at 10 MHz and a
-* linear one with 20 points per sinc lobe takes over. The charge is referred
-* to the input through Cin = 1 pF (alpha0 taken as 1) and the differential
-* figure is sqrt(2) times one half's.
+* X sees the integrator's input capacitor through the phase 1 switches, at
+* the design file's Cin and switch resistance (design.sp, with the
+* resistance's corner spread as temperature coefficients). Y and Z are held
+* at VCM and the Z current is sensed by noiseless sources.
+* Four noise outputs are written for the post script: the Z current, the
+* voltage across Cin (and its gain from Y), the Z current less alpha_cin
+* times Cin's current, and the voltage across Cin with the switch's noise
+* voltage as input, which gives that source's gain.
+* Each is swept log from 1 kHz to 10 MHz, then linear to 5 GHz with 20
+* points per lobe of the 19.5 ns window.
 
 .param vcm = 0.6
+.include design.sp
+.param alpha_cin = 1
+.csparam cin = {cin}
+.csparam tz = {tz}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -19,40 +23,80 @@ ib vdd ibias 10u
 vy y 0 dc {vcm} ac 1
 vcm cm 0 {vcm}
 
-* input capacitor on X
-rs x a 400
-cin a cm 1p
+* phase 1 path and input capacitor, with Cin's current sensed
+rs x a {rs} tc1={rs_tc1} tc2={rs_tc2}
+vrn a b dc 0 ac 0
+cin b cm {cin}
+iinj 0 x dc 0 ac 0
 
-* Z held at VCM, current sensed
+* Z held at VCM, current sensed, and the current that does not come from Cin
 vz zh 0 {vcm}
 vsense z zh 0
 hz zs 0 vsense 1
+hd1 ds dm vsense 1
+hd2 dm 0 vrn {-alpha_cin}
 
 xdut x y z ibias vdd vss ccii
 
 .control
 set num_threads=1
-let tz = 19.5e-9
-let cin = 1e-12
+set wr_singlescale
+set wr_vecnames
+
+* Z current over Cin's current with Y driven, and over an X current at 10 kHz
+ac lin 1 1meg 1meg
+let alpha_cin = real(i(vsense) / i(vrn))
+let kelvin = @rs[temp] + 273.15
+* the resistance at the corner's temperature, which @rs[resistance] does not give
+let warmer = @rs[temp] - 27
+let resistance = @rs[resistance] * (1 + @rs[tc1] * warmer + @rs[tc2] * warmer^2)
+let capacitance = cin
+let window = tz
+wrdata ccii_noise_cin.txt alpha_cin kelvin resistance capacitance window
+alter @vy[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1 10k 10k
+let alpha0 = -real(i(vsense))
+wrdata ccii_noise_port.txt alpha0
+alterparam alpha_cin = $&ac1.alpha_cin
+reset
 
 noise v(zs) vy dec 50 1k 10meg
-setplot noise1
-let flicker_pa = 1e12 * onoise_spectrum[0]
-let white_pa = 1e12 * onoise_spectrum[length(onoise_spectrum) - 1]
-let x = pi * frequency * const.tz
-let charge_low = integ(onoise_spectrum^2 * (const.tz * sin(x) / x)^2)
-
+setplot previous
+let density = onoise_spectrum^2
+wrdata ccii_noise_z_low.txt density
 noise v(zs) vy lin 2000 10meg 5g
-setplot noise3
-let x = pi * frequency * const.tz
-let charge_high = integ(onoise_spectrum^2 * (const.tz * sin(x) / x)^2)
+setplot previous
+let density = onoise_spectrum^2
+wrdata ccii_noise_z_high.txt density
 
-let charge = noise1.charge_low[length(noise1.charge_low) - 1] + charge_high[length(charge_high) - 1]
-let sample_uv = 1e6 * sqrt(2 * charge) / const.cin
-let flicker_pa = noise1.flicker_pa
-let white_pa = noise1.white_pa
-echo "white_pa = $&white_pa"
-echo "flicker_pa = $&flicker_pa"
-echo "sample_uv = $&sample_uv"
+noise v(b) vy dec 50 1k 10meg
+setplot previous
+let density = onoise_spectrum^2
+let gain = (onoise_spectrum / inoise_spectrum)^2
+wrdata ccii_noise_c_low.txt density gain
+noise v(b) vy lin 2000 10meg 5g
+setplot previous
+let density = onoise_spectrum^2
+let gain = (onoise_spectrum / inoise_spectrum)^2
+wrdata ccii_noise_c_high.txt density gain
+
+noise v(ds) vy dec 50 1k 10meg
+setplot previous
+let density = onoise_spectrum^2
+wrdata ccii_noise_d_low.txt density
+noise v(ds) vy lin 2000 10meg 5g
+setplot previous
+let density = onoise_spectrum^2
+wrdata ccii_noise_d_high.txt density
+
+noise v(b) vrn dec 50 1k 10meg
+setplot previous
+let gain = (onoise_spectrum / inoise_spectrum)^2
+wrdata ccii_noise_r_low.txt gain
+noise v(b) vrn lin 2000 10meg 5g
+setplot previous
+let gain = (onoise_spectrum / inoise_spectrum)^2
+wrdata ccii_noise_r_high.txt gain
 .endc
 .end

@@ -58,9 +58,10 @@ ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
 The sizes below are the first cut's (``cells.FIRST_CUT``), and every figure in this note up to
 the section "Layout" was measured on them. Since the sizer, ``make`` draws the cell at the sizes of the design that
 ``data/design/integrator.toml`` names (``doc/sizing.rst``). That is now the sizer's noise
-design, with MB of 12 fingers, MT of 24, the PMOS mirror at 0.5 µm, MN and MP of 8 fingers and
-the Z copies of 6 (α0 = 0.75), so the output devices carry 6.7 µA and the Z devices 5 µA. The
-extracted figures of that cell are in ``signoff/pending``.
+design, with MB of 12 fingers, MT of 24, the PMOS mirror at 0.5 µm, and MN, MP and their Z
+copies of 6 fingers each (α0 = 1), so the output and Z devices carry 5 µA each. The extracted
+figures of that cell are in ``signoff/pending``. The section "Layout" compares drawings at the
+sizes the sizer chose before it counted the noise once (MN and MP of 8 fingers, Z copies of 6).
 
 .. list-table:: First-cut sizes (``kelcap/cells.py``), quiescent currents at tt
    :header-rows: 1
@@ -365,6 +366,89 @@ MP and MPZ (and MN and MNZ) seeing different drain voltages while X swings and Z
 copy error grows with the charge moved. This is the signal-dependent coefficient error that the
 swing bench must measure at ±0.4 V transfers (second plan review, case 3).
 
+Noise per sample
+----------------
+
+``benches/ccii_noise.sp`` loads X with the integrator's input path at the design's sizes: Cin
+(2.41 pF) through the DAC and X switches, a resistor of 131 Ω at tt, 154 Ω at slow_hot and
+94 Ω at fast_cold (``benches/design.sp``, generated from the design file). Y and Z are held at
+VCM. The deck writes four noise spectra from 1 kHz to 5 GHz, and its post script
+(``benches/ccii_noise.py``) counts them with ``kelcap.persample``, the same code the sizer
+uses (``doc/sizing.rst``, "Noise per sample").
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sample_uv``
+     - the Z current over the window, referred through α0·Cin, both halves (the stretch row)
+   * - ``once_uv``
+     - the same noise with the X path counted once, at the window's end
+   * - ``switch_uv``
+     - the φ1 path's share, the resistor's noise across Cin
+   * - ``x_white_uv``, ``flicker_uv``
+     - the X loop's white part, and its 1/f part over a record of 200 cycles
+   * - ``output_uv``
+     - what the output and Z devices put into Z without charging Cin, windowed
+   * - ``white_nv``, ``flicker_1hz_uv``
+     - the cell's noise referred to Y, fitted as white plus 1/f between 1 kHz and 10 MHz
+       (nV/√Hz, and µV/√Hz at 1 Hz)
+
+On the noise design the parts read as follows (differential, µV; ``signoff sim
+signoff/integrator.toml ccii_noise --schematic`` and ``signoff run``, extracted). The budget is
+the plan's split of the noise row, in which kT/Cin (51.6 to 67.5 µV here, from the sizer) takes the rest of
+the 130 µV design target.
+
+.. list-table:: Noise per sample of the noise design, schematic / extracted
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow_hot
+     - fast_cold
+     - Budget
+   * - φ1 path
+     - 24.7 / 25.4
+     - 24.2 / 24.6
+     - 24.1 / 25.1
+     - 30
+   * - X loop, white
+     - 269 / 284
+     - 276 / 288
+     - 277 / 296
+     - 60
+   * - X loop, flicker over 200 cycles
+     - 62.8 / 65.2
+     - 77.2 / 79.5
+     - 53.6 / 56.5
+     - 40
+   * - output and Z devices
+     - 186 / 191
+     - 199 / 202
+     - 174 / 176
+     - 80
+   * - all, counted once
+     - 334 / 349
+     - 349 / 362
+     - 332 / 350
+     - about 111, after kT/Cin
+   * - all, windowed
+     - 458 / 506
+     - 521 / 555
+     - 367 / 401
+     - 
+
+Only the φ1 path is inside its line. The X loop's white part is four to five times its line and
+the output devices more than twice theirs, so the second cut must change the X loop and the
+output stage, not the counting. Referred to Y the cell has 13.9 nV/√Hz white at tt and
+18.6 nV/√Hz at slow_hot, and a 1/f coefficient of 1.7e-10 and 2.9e-10 V² (13.0 and
+17.0 µV/√Hz at 1 Hz), so the flicker equals the white floor near 0.9 MHz. With the X path
+counted once the whole noise is 1.9 and 2.2 times smaller in power at tt and slow_hot than
+windowed (1.2 at fast_cold),
+and α_cin, the Z current over Cin's current, is 1.09 to 1.11 against an α0 of 1.00, because X's
+own capacitance moves with Cin's plate.
+
 Layout
 ------
 
@@ -409,7 +493,7 @@ Dummy fingers end the rows of matched groups only, so MS and MZ have none. A dum
 outer side sit on the source net, which keeps it off without a wire to the other rail. MNZ and
 MPZ have three fingers a row, so each of their rows ends on a single MNZ or MPZ finger whose
 drain is the row's last strip. The dummy beyond it is an off device on Z, four in all, which add
-1.7 fF to CZ on the schematic (7.0 against 5.3 fF from the tables at tt). The port equations do
+1.3 fF to CZ on the schematic (6.8 against 5.5 fF from the tables at tt). The port equations do
 not hold them yet (``open:test:ccii_cz_dummies``).
 
 Over or beside

@@ -40,11 +40,11 @@ First review
        α0 and the mirror inversion level are sizing variables; the sizer prints the noise and
        area trade-off.
      - Partly: ``benches/ccii_noise.sp`` integrates the Z-port ``.noise`` over the Z window in
-       CI, and ``tests/test_benches.py`` checks it against the hand formula on a resistor of
-       known noise. ``tests/test_sizing_noise.py`` holds the sizer's Z term against that bench
-       on the built cell and on a copy with α0 near 0.5, at tt, within 15 %, and fails a doubled
-       density and a dropped α0. Pending: the noise bench with and without the Z source
-       (``unbuilt:bench:noise``).
+       CI, and ``tests/test_benches.py`` checks it against the hand formulas on a stand-in of
+       known noise. ``tests/test_sizing_noise.py`` holds the sizer's windowed and once-counted
+       figures against that bench on the built cell and on a copy with α0 near 0.5, at tt,
+       within 15 %, and fails a doubled density and a dropped α0. Pending: the noise bench with
+       and without the Z source (``unbuilt:bench:noise``).
    * - 3
      - A 0.4 % trim step forces 26 fF units; 841 units with the dummy ring fill 25,900 µm²
        before any transistor.
@@ -293,9 +293,9 @@ MIM rules. Rows 13 and 14 shaped the sizer. What the sizer found on the first cu
        and flicker density of every device and the thermal noise of the switch resistance as
        sources and Cin on X, and integrates the Z current over the window. The X-port and switch
        noise are counted there once.
-     - ``tests/test_sizing_noise.py``: the Z term within 15 % of ``ccii_noise`` at tt (0.8 %
-       and 0.6 % on the two cells), and the white floor alone between 40 and 60 % of the whole
-       on the first cut.
+     - ``tests/test_sizing_noise.py``: the windowed and once-counted figures and each part
+       within 15 % of ``ccii_noise`` at tt (at most 3.2 % apart on the two cells), and the white
+       floor alone between 40 and 60 % of the whole on the first cut.
    * - 14
      - With α0 = 1 the array holds ten times Cin. A noiseless Z still needs 1.95 pF at 125 °C,
        and the best Z pair that keeps its headroom (about 1.1 pA/√Hz at 2 µA a device) needs
@@ -370,3 +370,58 @@ second cut and to the noise bench, and come into this table with them.
        each alone in theirs, an opened ring found, every PMOS diffusion within 20 µm of a tie;
        the kit's deck clean on two described cells. The GDS-only layout check comes with the
        tiler (``unbuilt:flow:layout_check``).
+
+Noise counting
+--------------
+
+The second review of the plan's noise budget also ran ``.noise`` on the noise design with
+2.54 pF and 400 Ω on X. Three of its findings are about how the noise is counted, and
+``ccii_noise`` and the sizer now answer them. Finding 24, on how the integrator's noise bench
+must hold its sampled sources, comes in with that bench, and findings 17 to 19 with the CCII's
+second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - In φ2 X is reset to VCM and Cin's plate sits on VCM, so the X loop's flicker and offset
+       reach the transfer uncancelled: 1.7e-10 V²/f at tt and 2.9e-10 V²/f at slow_hot referred
+       to Y, 64 µV a sample at slow_hot over 200 cycles. The split had no line for it, and the
+       pending row on the X offset said the φ2 autozero removes the offset.
+     - blocker
+     - ``ccii_noise`` fits the cell's noise referred to Y as white plus 1/f and prints the white
+       floor, the 1/f coefficient and the flicker a sample over a record of 200 cycles; the
+       sizer carries the flicker over the same record. The X-offset row now says that these
+       phases keep the offset, with its figure.
+     - ``tests/test_persample.py``: the record's 1/f integral against
+       K·(ln(2π·f_c·N·T) + γ − 3/2) and the step from 200 to 1000 cycles against K·ln 5.
+       ``tests/test_benches.py``: a stand-in with known 1/f noise, just past and just inside
+       the 40 µV line. ``signoff run``: ``ccii_noise.flicker_uv`` and
+       ``ccii_noise.flicker_1hz_uv`` at three corners.
+   * - 22
+     - The split had no line for the φ1 path. At 400 Ω the DAC and X switches add 37.5 µV
+       differential at tt and slow_hot, where the other lines already summed to 128 µV.
+     - major
+     - ``benches/ccii_noise.sp`` puts the design's φ1 resistance on X at each corner and
+       prints its share of the voltage across Cin; the sizer prints it too.
+     - ``tests/test_persample.py``: 4kTR through R and Cin gives kT/Cin.
+       ``tests/test_benches.py``: the switch share of the stand-in against
+       kT/Cin·R/(R + RX), just past and just inside the 30 µV line.
+       ``tests/test_sizing_noise.py``: the sizer's share against the bench.
+   * - 23
+     - ``ccii_noise`` and the sizer counted the X path with a stationary window, which gives 2.05
+       to 2.67 times the once-counted white power. A cut sized to 60 µV by the arithmetic would
+       read 85 to 98 µV there.
+     - major
+     - Both print the windowed figure and the once-counted one, from the voltage across Cin at
+       the window's end, and the sizer sizes against the once-counted total until the
+       integrator's noise bench decides.
+     - ``tests/test_persample.py`` and ``tests/test_benches.py``: on a white stand-in the two
+       differ by 2·(1 − e^(−T_Z/τ)) and swapping them fails. ``tests/test_sizing_noise.py``:
+       both held against the bench within 15 %.

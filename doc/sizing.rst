@@ -53,23 +53,57 @@ The models
 Noise per sample
 ~~~~~~~~~~~~~~~~
 
-Each half samples kT/Cin on its input capacitor in φ2. In φ1 the Z current noise is integrated
-on Cint for the window T_Z, which weights the Z spectrum with |T_Z·sinc(π·f·T_Z)|². The charge
-is referred to the input through α0·Cin, and the two halves add in power::
+Each half samples kT/Cin on its input capacitor in φ2. In φ1 the CCII adds its own noise, and
+the sizer counts it in two ways. Both come from the CCII's nodal network at its operating point,
+built from the device tables (``kelcap.sizing.circuit``). Every device's white and flicker drain
+noise (STH and SFL of the tables) is injected across its channel, and the thermal noise of the
+switches in series with Cin across their resistance, with Cin and the switches loading X and
+with Y and Z held. The spectra are solved on 161 log-spaced points from 1 kHz to 5 GHz and
+integrated on a fine grid. ``kelcap.persample`` does the counting for the sizer and for the
+``ccii_noise`` bench alike.
+
+The windowed count integrates the whole Z current over the window T_Z, which weights its
+spectrum with |T_Z·sinc(π·f·T_Z)|², and refers the charge to the input through α0·Cin::
 
     v² = 2·(kT/Cin + q_Z²/(α0·Cin)²),   q_Z² = ∫ S_Z(f)·|T_Z·sinc(π·f·T_Z)|² df
 
-S_Z comes from the CCII's nodal network at its operating point, built from the device tables
-(``kelcap.sizing.circuit``). Every device's white and flicker drain noise (STH and SFL of the
-tables) is injected across its channel, and the thermal noise of the switches in series with
-Cin across their resistance, with Cin and the switches loading X and with Y and Z held. The Z
-current of each source comes out of the same solve, so the copy through α0, the X loop's
-peaking and the X-port and switch noise are each counted once. The spectrum is solved on 161
-log-spaced points from 1 kHz to 5 GHz and integrated against the window on a fine grid.
+This counts the X path at both ends of the window. But Cin's starting charge is fixed in φ2, so
+the X loop's voltage noise and the switches' noise only matter through the voltage across Cin
+at the window's end. The once-counted figure takes them that way, and the sizer sizes against
+it:
 
-On the first cut at tt with the bench's 1 pF and 400 Ω on X and a 19.5 ns window, the model
-gives 1028 µV and ``benches/ccii_noise.sp`` 1037 µV (``tests/test_sizing_noise.py``). The white
-floor at 10 MHz alone gives about half that power, as review finding 13 found.
+.. list-table:: Parts of the once-counted noise, one half
+   :header-rows: 1
+
+   * - Part
+     - Counted as
+   * - φ1 path
+     - the switches' share of the variance across Cin
+   * - X loop
+     - the rest of that variance, times (α_cin/α0)², because X's own capacitance moves with
+       Cin's plate and its charge reaches Z too (α_cin is the Z current over Cin's current in
+       band, about 0.82 where α0 is 0.75)
+   * - output and Z devices
+     - the Z current less α_cin times Cin's current, windowed and referred through α0·Cin
+   * - flicker
+     - the X loop's 1/f part, inside the X-loop line
+
+Every part keeps only what is faster than the record of 200 cycles, 1 − sinc²(f·N·T), so the
+flicker is judged over the record the noise row is judged over. On the noise design the X
+path counted once is 2.3 and 2.8 times smaller in power than windowed at tt and slow_hot, and
+1.3 times at fast_cold (schematic ``ccii_noise``, with the output devices' part taken out of the
+windowed figure), where review finding 23 found 2.05 to 2.67. The noise bench of
+the integrator will decide between the two, and until then the design tables print both.
+
+The X loop's flicker and offset reach the transfer uncancelled. In φ2 X is reset to VCM and
+Cin's plate sits on VCM, so no phase samples them, and every transfer carries them. On the
+noise design the flicker referred to Y is 1.7e-10 V²/f at tt and 2.9e-10 V²/f at slow_hot
+(``ccii_noise``, schematic), and the offset of 3.9 to 6.2 mV at tt and slow_hot stays as
+an input offset of each half (``open:test:ccii_x_offset``).
+
+On the noise design at tt the model and ``benches/ccii_noise.sp`` agree within 3.2 % on every
+part, and within 2.5 % on a copy with α0 near 0.5 (``tests/test_sizing_noise.py``, which holds
+them within 15 %).
 
 Settling
 ~~~~~~~~
@@ -149,46 +183,44 @@ What the first cut allows
 
 With the first cut's CCII no design meets every row. The tables below are those that
 ``make size`` wrote at the commit that holds this text (also ``doc/sizing/tables.rst``). A run
-took 302 s on this machine pinned to two cores with two workers (``README.md``).
+took 251 s on this machine pinned to two cores with two workers (``README.md``).
 
 The noise row is out of reach by a wide margin. Holding settling and supply, the least noise
-is about 500 µV at slow_hot, with Cin near 2.5 pF, α0 of 0.75 and 5 to 7 µA in the output
-devices. The Z current noise is 6.9 pA/√Hz white-equivalent where the row allows 1.5, so more
-Cin buys little: the X loop's noise peak grows with the capacitor on X, and the switches that
-keep the transfer settled at a larger Cin cost supply current that the buffer also needs. The
-trade-off table shows no design at 400 µV or below that holds settling and supply.
+is 350 µV at slow_hot counted once (514 µV with the X path windowed), with Cin of 2.41 pF, α0
+of 1 and 5 µA in the output and Z devices. Before the X path was counted once, the sizer's
+least noise was 513 µV at α0 of 0.75. The split by part shows where the noise is: the X loop's
+white noise is 269 µV and the output devices' 197 µV at slow_hot, against lines of 60 µV and
+80 µV. More Cin buys little, because the X loop's part behaves like an amplifier's kT/C at
+about 0.9 pF and does not fall with Cin (review finding 17). The trade-off table shows no design at 300 µV or below that holds settling
+and supply.
 
 The gain row is out of reach too. RZ is 0.2 to 0.3 MΩ, and the Z node with its switches holds
-about 16 fF, which alone takes most of the 0.25 % leak that 40 dB allows at Cint = 7.6 pF. The
-coefficient row misses by the copy error of the shared-gate Z mirrors (up to 2.7 % over the Z
-range at the noise design's lengths).
+about 16 fF, which alone takes two thirds of the 0.25 % leak that 40 dB allows at
+Cint = 9.7 pF. The coefficient row misses by the copy error of the shared-gate Z mirrors (up to
+2.8 % over the Z range at the noise design's lengths).
 
-The area row now costs little noise. With the compact placement a CCII takes 650.7 µm²
-instead of 4148.6, and the transistor part of the block (two CCIIs, two buffers counted as
-CCIIs and the switches of both halves, with the wiring allowance) falls from about 28,200 µm²
-to 7,000 µm² at the noise design's switches. The noise design keeps its sizes and falls from
-52,640 to 31,510 µm², and the area design, the least noise within 23,810 µm², moves from
-4.7 mV at Cin = 0.2 pF to 550 µV at slow_hot with Cin = 2.2 pF and α0 of 0.5. So the noise and
-gain rows, which the CCII's second cut must win, are what keeps the block from its
-specification, and the area row no longer is.
+The area row costs little noise. With the compact placement a CCII takes 650.7 µm², and the
+noise design takes 35,700 µm² by the model, most of it the array that holds 2.41 pF for Cin
+and 9.66 pF for Cint in each half. The area design, the least noise within 22,940 µm², reads
+496 µV at slow_hot with Cin of 1.68 pF and α0 of 0.67. So the noise and gain rows, which the
+CCII's second cut must win, are what keeps the block from its specification.
 
 The trade-off table is the continuous optimum of the noise design's family, started from that
-family's least-noise point. Its 600 µV and 800 µV targets stop at that point (31,412 µm² and
-502 µV, before 36,439 µm² and 600 µV), although the area search holds 522 µV in 23,810 µm² in
-the same family before rounding. SLSQP does not leave the least-noise point when the noise
-target is slack, so the table overstates the area of the slack targets.
+family's least-noise point. Its 400 µV to 800 µV targets all stop at that point (38,789 µm²
+and 344 µV before rounding), although the area search holds 428 µV in 23,792 µm² in another
+family (MB 8, L 0.5/0.3 µm). SLSQP does not leave the least-noise point when the noise target
+is slack, and the table re-solves one family, so it overstates the area of the slack targets.
 
 The drawn cell at the noise design's sizes shows what the models leave out. After extraction
-``signoff run`` reads a transfer error of 7 to 24 % at 19.5 ns on ``ccii_transfer`` and 55 to
-88 % overshoot on ``ccii_loop``, where the schematic reads 0.24 % at tt. The settling model is
-a small-signal two-pole one and knows nothing of the X loop's margin or of slewing, so at the
-sizer's lower output currents it is far too hopeful (``signoff/pending``). The compact cell
-settles better, 3.2 to 8.3 %, but the margin is still missing (``doc/ccii.rst``, "Layout").
-The cell's area, on the other hand, is 650.7 µm² both in the model and as ``ccii.area_um2``.
+``signoff run`` reads a transfer error of 3.2 to 10.1 % at 19.5 ns on ``ccii_transfer`` and 46
+to 78 % overshoot on ``ccii_loop``, and the schematic already reads 4.4 % at tt. The settling
+model is a small-signal two-pole one and knows nothing of the X loop's margin or of slewing, so
+at the sizer's low output currents it is far too hopeful (``signoff/pending``). The cell's area,
+on the other hand, is 650.7 µm² both in the model and as ``ccii.area_um2``.
 
-The targets are what the CCII's second cut must reach at the noise design's point: a Z-noise
-density near a quarter of today's, RZ above 6 MΩ or much less capacitance on Z, and a copy
-error under 1 %, with RX no higher than now. ``python3 -m kelcap.sizing`` prints them at every
-run.
+The targets are what the CCII's second cut must reach at the noise design's point: CCII noise
+of at most 111 µV counted once where it has 343 µV, RZ above 2.6 MΩ or much less capacitance on
+Z, and a copy error under 1 %, with RX no higher than now. ``python3 -m kelcap.sizing`` prints
+them at every run.
 
 .. include:: sizing/tables.rst

@@ -1,10 +1,11 @@
 import math
+import shutil
 
 import pytest
 
-from kelcap import spice
+from kelcap import kit, persample, spice
 
-from benchrun import run_on_stand_in
+from benchrun import run_on_stand_in, run_post
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,27 +36,117 @@ def test_loop_overshoot_of_second_order_stand_in(zeta_open, tmp_path):
     assert (figures["overshoot_pct"] <= 10) == (zeta_open > 0.6)
 
 
-# noise bench: white Z current 4kT/R, windowed over T_Z and referred through Cin
+# noise bench: a stand-in with known white and 1/f noise at Y and white noise into Z
+RECORD = persample.RECORD_CYCLES
+EULER = 0.5772156649
+LINES = {"switch_uv": 30.0, "x_white_uv": 60.0, "flicker_uv": 40.0, "output_uv": 80.0}
+# the switch larger than X's resistance, so one pole sets Cin's spectrum well below 5 GHz
+SWITCH_R = 1000.0
+X_R = 10.0
+Y_CURRENT = 100e-6
+COPY = 0.75
 T_Z = 19.5e-9
-C_IN = 1e-12
 
 
-def noise_figures(z_r, folder):
-    text, corner = run_on_stand_in("ccii_noise.sp", "ccii_white_z.spice", {"z_r": z_r}, folder)
-    density = 4 * BOLTZMANN * (corner.temp + 273.15) / z_r
-    return spice.figures(text, ["white_pa", "flicker_pa", "sample_uv"]), density
+def kt():
+    return BOLTZMANN * (kit.corner("tt").temp + 273.15)
 
 
-def test_noise_of_white_stand_in(tmp_path):
-    figures, density = noise_figures(1e3, tmp_path)
-    assert figures["white_pa"] == pytest.approx(1e12 * math.sqrt(density), rel=1e-3)
-    assert figures["flicker_pa"] == pytest.approx(1e12 * math.sqrt(density), rel=1e-3)
+def hand(params):
+    """The stand-in's figures from the plain formulas, in uV differential."""
+    cin, tau = params["cin"], (params["rs"] + params["x_r"]) * params["cin"]
+    coefficient = params["y_r"] ** 2 * params["y_kf"] * params["y_i"] ** 2
+    halves = {
+        "switch_uv": kt() / cin * params["rs"] / (params["rs"] + params["x_r"]),
+        "x_white_uv": kt() * params["y_r"] / tau,
+        "flicker_uv": coefficient * (math.log(RECORD * persample.PERIOD / tau) + EULER - 1.5),
+        "output_uv": 4 * kt() / params["z_r"] * params["tz"] / 2 / (COPY * cin) ** 2,
+    }
+    figures = {name: 1e6 * math.sqrt(2 * value) for name, value in halves.items()}
+    figures["white_nv"] = 1e9 * math.sqrt(4 * kt() * params["y_r"])
+    figures["flicker_1hz_uv"] = 1e6 * math.sqrt(coefficient)
+    return figures
 
-    per_half = density * T_Z / (2 * C_IN**2)
-    assert figures["sample_uv"] == pytest.approx(1e6 * math.sqrt(2 * per_half), rel=0.05)
+
+def stand_in(switch, x_white, flicker, output, tz=T_Z):
+    """Stand-in parameters that put each figure at the given uV."""
+    cin = 2 * kt() * SWITCH_R / (SWITCH_R + X_R) / (switch * 1e-6) ** 2
+    tau = (SWITCH_R + X_R) * cin
+    y_r = (x_white * 1e-6) ** 2 * tau / (2 * kt())
+    coefficient = (flicker * 1e-6) ** 2 / (2 * (math.log(RECORD * persample.PERIOD / tau) + EULER - 1.5))
+    z_r = 2 * 4 * kt() * tz / 2 / ((COPY * cin) ** 2 * (output * 1e-6) ** 2)
+    return {"cin": cin, "rs": SWITCH_R, "x_r": X_R, "tz": tz, "copy": COPY, "y_r": y_r, "y_i": Y_CURRENT,
+            "y_kf": coefficient / (y_r * Y_CURRENT) ** 2, "z_r": z_r}
 
 
-def test_noise_doubles_with_density(tmp_path):
-    quiet, _ = noise_figures(1e3, tmp_path / "quiet")
-    loud, _ = noise_figures(500, tmp_path / "loud")
-    assert loud["sample_uv"] / quiet["sample_uv"] == pytest.approx(math.sqrt(2), rel=0.01)
+def run_noise(params, folder, corner="tt"):
+    run_on_stand_in("ccii_noise.sp", "ccii_noise_stand_in.spice", params, folder, corner)
+    return run_post("ccii_noise.py", folder)
+
+
+@pytest.mark.parametrize("scale", [1.04, 0.96])
+def test_noise_figures_against_the_plain_formulas(scale, tmp_path):
+    params = stand_in(*(scale * LINES[name] for name in ("switch_uv", "x_white_uv", "flicker_uv", "output_uv")))
+    figures = run_noise(params, tmp_path)
+    expected = hand(params)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.02), name
+    for name, line in LINES.items():
+        assert (figures[name] > line) == (scale > 1), name
+    parts = ("switch_uv", "x_white_uv", "flicker_uv", "output_uv")
+    assert figures["once_uv"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-3)
+    assert figures["alpha_cin"] == pytest.approx(COPY, rel=1e-3)
+
+
+def test_windowed_and_once_counted_differ_by_the_window(tmp_path):
+    # white alone, Z's own noise negligible: the window sees Cin's voltage at both ends
+    params = dict(stand_in(30.0, 60.0, 40.0, 80.0), y_kf=0.0, z_r=1e15)
+    figures = run_noise(params, tmp_path)
+    tau = (params["rs"] + params["x_r"]) * params["cin"]
+    factor = 2 * (1 - math.exp(-params["tz"] / tau))
+    assert (figures["sample_uv"] / figures["once_uv"]) ** 2 == pytest.approx(factor, rel=0.02)
+    assert (figures["once_uv"] / figures["sample_uv"]) ** 2 != pytest.approx(factor, rel=0.1)
+    assert figures["flicker_uv"] < 1e-3 * figures["x_white_uv"]
+
+
+def test_phase1_resistance_follows_the_corner(tmp_path):
+    from kelcap import design as designmod
+    from kelcap.sizing import deck
+    fingers = designmod.load().design["switch"]["nmos"]
+    params = {name: value for name, value in stand_in(30.0, 60.0, 40.0, 80.0).items() if name != "rs"}
+    for corner in ("slow_hot", "fast_cold"):
+        folder = tmp_path / corner
+        run_on_stand_in("ccii_noise.sp", "ccii_noise_stand_in.spice", params, folder, corner)
+        written = (folder / "ccii_noise_cin.txt").read_text().split("\n")
+        row = dict(zip(written[0].split(), map(float, written[1].split())))
+        assert row["resistance"] == pytest.approx(deck.resistance(fingers, corner), rel=1e-3), corner
+        assert row["kelvin"] == pytest.approx(kit.corner(corner).temp + 273.15), corner
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("written")
+    run_noise(stand_in(30.0, 60.0, 40.0, 80.0), folder)
+    return folder
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "header", "short", "no_folder"])
+def test_missing_or_garbled_noise_output_fails(damage, written, tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(written, folder)
+    target = folder / "ccii_noise_d_high.txt"
+    lines = target.read_text().split("\n")
+    if damage == "missing":
+        target.unlink()
+    elif damage == "garbled":
+        lines[5] = lines[5].replace("e", "x", 1)
+        target.write_text("\n".join(lines))
+    elif damage == "header":
+        lines[0] = lines[0].replace("density", "onoise")
+        target.write_text("\n".join(lines))
+    elif damage == "short":
+        (folder / "ccii_noise_port.txt").write_text(" frequency alpha0\n")
+    else:
+        folder = tmp_path / "nothing"
+    with pytest.raises(spice.SpiceError):
+        run_post("ccii_noise.py", folder)

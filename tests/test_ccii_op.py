@@ -25,7 +25,10 @@ def operating_point(corner_name):
     return spice.figures(spice.run(deck, loaded), ["v(x)", "idd", "iz", "gn", "bias"])
 
 
-X_OFFSET = "X sits 6.2 mV above Y at slow_hot on the sized cell, past the 5 mV allowed here (open:test:ccii_x_offset)"
+# Phase 2 resets X to VCM with Cin's plate on VCM, so no phase takes this offset
+# out: each transfer leaves Cin times it behind, an input offset of the same size.
+X_OFFSET = ("X sits 6.2 mV above Y at slow_hot on the sized cell, past the 5 mV allowed here, and stays in every "
+            "transfer as a 6.2 mV input offset per half (open:test:ccii_x_offset)")
 
 
 @pytest.mark.parametrize("corner_name", [

@@ -30,7 +30,8 @@ def test_census_counts_dummies_and_devices():
 def test_other_fingers_in_netlist_fail(drawn):
     # MP netlisted as half the fingers at the same total width: LVS would still match
     text = netlist.subckt(cells.ccii())
-    text = re.sub(r"^(XMP .* w=\S+ l=\S+) ng=8$", r"\1 ng=4", text, flags=re.M)
+    text = re.sub(r"^(XMP .* w=\S+ l=\S+) ng=(\d+)$", lambda match: f"{match[1]} ng={int(match[2]) // 2}",
+                  text, flags=re.M)
     misses = fingers.compare(fingers.from_netlist(text), fingers.from_gds(drawn))
     assert any(kit.PMOS in line for line in misses)
 

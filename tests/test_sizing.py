@@ -284,7 +284,7 @@ def test_largest_bisects_to_the_budget():
 # the transfer model against the cell's own transfer bench
 
 TRANSFER = ("the two-pole model leaves out the X loop's slow tail: on the sized cell at tt the schematic "
-            "ccii_transfer bench reads 0.24 % at 19.5 ns where the model gives under 1e-6 % "
+            "ccii_transfer bench reads 4.4 % at 19.5 ns where the model gives under 1e-6 % "
             "(open:test:settling_model_transfer)")
 
 

@@ -1,20 +1,20 @@
 import math
 import pytest
 
-from kelcap import ccii, cells
-from kelcap.sizing import circuit, noise
+from kelcap import ccii, cells, kit, persample
+from kelcap import design as designmod
+from kelcap.sizing import circuit, deck, noise
 
-from benchrun import run_on_cell
+from benchrun import ROOT, run_on_cell, run_post
 
-# the ccii_noise bench's own X load and window
-BENCH_CIN = 1e-12
-BENCH_RS = 400.0
-BENCH_TZ = 19.5e-9
 TOLERANCE = 0.15
 
 
-def bench(name, cell, folder):
-    return run_on_cell(f"{name}.sp", cell, folder)
+def bench_load():
+    """The X load and window of the ccii_noise bench at tt, from the design file."""
+    entry = designmod.load().design
+    return (entry["cin_units"] * entry["unit_ff"] * 1e-15, deck.resistance(entry["switch"]["nmos"], "tt"),
+            entry["tz_ns"] * 1e-9)
 
 
 def half_alpha(sizes):
@@ -28,47 +28,52 @@ def half_alpha(sizes):
 
 
 CELLS = {"built": lambda: cells.ccii(), "half_alpha": lambda: cells.ccii(half_alpha(cells.FIRST_CUT))}
+PARTS = ("sample_uv", "once_uv", "switch_uv", "x_white_uv", "flicker_uv", "output_uv")
+
+
+def figures_of(counted):
+    uv = persample.differential_uv
+    return dict(zip(PARTS, (uv(counted.windowed), uv(counted.once), uv(counted.switch), uv(counted.x_white),
+                            uv(counted.flicker), uv(counted.output))))
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
 def measured(request, tmp_path_factory):
     cell = CELLS[request.param]()
     folder = tmp_path_factory.mktemp(request.param)
-    figures = bench("ccii_noise", cell, folder)
-    figures.update(bench("ccii_ports", cell, folder))
+    run_on_cell("ccii_noise.sp", cell, folder)
+    figures = run_post("ccii_noise.py", folder)
     found = circuit.characterise(cell, "tt")
-    variance, _ = noise.z_charge(found, BENCH_CIN, BENCH_RS, BENCH_TZ)
     alpha0 = circuit.port_figures(found).alpha0
-    return request.param, figures, variance, alpha0
+    cin, resistance, tz = bench_load()
+    return request.param, figures, found, alpha0, (cin, resistance, tz)
 
 
-def referred(variance, alpha0):
-    """The Z term of the differential noise per sample, in uV."""
-    return 1e6 * math.sqrt(2 * variance) / (alpha0 * BENCH_CIN)
-
-
-def test_z_term_matches_the_noise_bench(measured):
-    name, figures, variance, alpha0 = measured
-    # the bench refers its charge through Cin alone, so its alpha0 comes from the port bench of the same cell
-    from_bench = figures["sample_uv"] / figures["alpha0"]
-    assert referred(variance, alpha0) == pytest.approx(from_bench, rel=TOLERANCE), name
+def test_sizer_holds_both_counts_against_the_noise_bench(measured):
+    name, figures, found, alpha0, (cin, resistance, tz) = measured
+    model = figures_of(noise.counted(found, cin, resistance, tz, alpha0))
+    for part in PARTS:
+        assert model[part] == pytest.approx(figures[part], rel=TOLERANCE), (name, part)
 
 
 def test_a_doubled_density_or_a_missing_alpha0_fails(measured):
-    name, figures, variance, alpha0 = measured
-    from_bench = figures["sample_uv"] / figures["alpha0"]
-    assert referred(2 * variance, alpha0) != pytest.approx(from_bench, rel=TOLERANCE)
+    name, figures, found, alpha0, (cin, resistance, tz) = measured
+    counted = noise.counted(found, cin, resistance, tz, alpha0)
+    assert persample.differential_uv(2 * counted.once) != pytest.approx(figures["once_uv"], rel=TOLERANCE)
+    assert persample.differential_uv(2 * counted.windowed) != pytest.approx(figures["sample_uv"], rel=TOLERANCE)
     if name == "half_alpha":
         assert alpha0 < 0.6
-        assert referred(variance, 1.0) != pytest.approx(from_bench, rel=TOLERANCE)
+        unreferred = noise.counted(found, cin, resistance, tz, 1.0)
+        assert persample.differential_uv(unreferred.windowed) != pytest.approx(figures["sample_uv"], rel=TOLERANCE)
+        assert persample.differential_uv(unreferred.output) != pytest.approx(figures["output_uv"], rel=TOLERANCE)
 
 
 def test_white_floor_alone_falls_short():
     # the first cut's window-weighted spectrum holds flicker and the loop's peak besides the white floor
     found = circuit.characterise(cells.ccii(cells.FIRST_CUT), "tt")
-    variance, _ = noise.z_charge(found, BENCH_CIN, BENCH_RS, BENCH_TZ)
-    spectrum, _ = noise.z_spectrum(found, [10e6], BENCH_CIN, BENCH_RS)
-    white = spectrum.sum() * BENCH_TZ / 2
+    variance, _ = noise.z_charge(found, 1e-12, 400.0, 19.5e-9)
+    parts, _, _ = noise.spectra(found, [10e6], 1e-12, 400.0)
+    white = parts["z"].sum() * 19.5e-9 / 2
     assert 0.4 < white / variance < 0.6
 
 
@@ -90,12 +95,23 @@ def test_coarse_spectrum_agrees_with_the_fine_grid():
     coarse, _ = noise.z_charge(found, 2e-12, 300.0, 12e-9)
     fine, _ = noise.z_charge(found, 2e-12, 300.0, 12e-9, solved_points=None)
     assert coarse == pytest.approx(fine, rel=0.01)
+    once = noise.counted(found, 2e-12, 300.0, 12e-9, 0.75)
+    exact = noise.counted(found, 2e-12, 300.0, 12e-9, 0.75, solved_points=None)
+    for part in ("windowed", "switch", "x_loop", "flicker", "output"):
+        assert getattr(once, part) == pytest.approx(getattr(exact, part), rel=0.01), part
 
 
 @pytest.mark.parametrize("cin, alpha0", [(0.0, 1.0), (1e-12, 0.0), (-1e-12, 1.0)])
 def test_bad_inputs_fail(cin, alpha0):
     with pytest.raises(ValueError):
         noise.input_noise(cin, alpha0, 0.0, 300.0)
+    with pytest.raises(ValueError):
+        noise.total_noise(cin if cin <= 0 else -cin, 0.0, 300.0)
+
+
+def test_total_adds_ktc_and_the_ccii_in_both_halves():
+    ktc = 1.380649e-23 * 300.15 / 1e-12
+    assert noise.total_noise(1e-12, 3 * ktc, 300.15) == pytest.approx(math.sqrt(8 * ktc), rel=1e-9)
 
 
 def test_port_figures_follow_the_port_equations():
@@ -105,3 +121,17 @@ def test_port_figures_follow_the_port_equations():
     slow = ccii.ports(cell, "tt")
     for name in ("alpha0", "rx", "cx", "rz"):
         assert getattr(fast, name) == pytest.approx(getattr(slow, name), rel=1e-6), name
+
+
+def test_bench_parameters_follow_the_design_file():
+    assert (ROOT / "benches" / "design.sp").read_text() == deck.text(designmod.load())
+
+
+def test_resistance_fit_passes_through_each_corner():
+    values = {"tt": 138.0, "slow_hot": 163.0, "fast_cold": 99.0}
+    r0, tc1, tc2 = deck.temperature_fit(values)
+    for corner, value in values.items():
+        warmer = kit.corner(corner).temp - 27
+        assert r0 * (1 + tc1 * warmer + tc2 * warmer ** 2) == pytest.approx(value, rel=1e-9), corner
+    with pytest.raises(ValueError):
+        deck.temperature_fit({"fast_cold": 99.0, "ss_cold": 300.0, "tt": 138.0})

@@ -50,9 +50,8 @@ def targets(rounded, problem):
     noise_corner = max(model.CORNERS, key=lambda name: rounded.figures[name].values["noise_uv"])
     detail = rounded.figures[noise_corner].detail
     cin = rounded.counts["cin_units"] * rounded.counts["unit"]
-    allowed = (noise_budget ** 2 / 2 - model.noises.sampling_noise(cin, detail["temperature"])) * (detail["alpha0"] * cin) ** 2
-    window = rounded.point.tz / 2
-    found["z_noise"] = (math.sqrt(max(allowed, 0.0) / window), math.sqrt(detail["z_charge"] / window), noise_corner)
+    allowed = noise_budget ** 2 - 2 * model.noises.sampling_noise(cin, detail["temperature"])
+    found["ccii_noise"] = (math.sqrt(max(allowed, 0.0)), math.sqrt(2 * detail["counted"].once), noise_corner)
 
     gain = 10 ** (rows["gain"].budget / 20)
     rz = {}
@@ -142,7 +141,7 @@ def figure_rows(rounded, rows):
 
 def target_rows(found):
     labels = {
-        "z_noise": ("Z-noise density, white equivalent", 1e12, "pA/sqrt(Hz)", "max"),
+        "ccii_noise": ("CCII noise per sample after kT/Cin, counted once", 1e6, "uV", "max"),
         "rz": ("RZ with CZ as now", 1e-6, "Mohm", "min"),
         "cz": ("CZ with switches, RZ infinite", 1e15, "fF", "max"),
         "rx": ("RX", 1.0, "ohm", "max"),
@@ -177,6 +176,36 @@ def trade_rows(trade):
     return body
 
 
+def split_rows(rounded):
+    """The noise per sample of both halves by part, at the corners of the noise row, against the plan's lines."""
+    cin = rounded.counts["cin_units"] * rounded.counts["unit"]
+    parts = {}
+    for corner in model.CORNERS:
+        detail = rounded.figures[corner].detail
+        counted = detail["counted"]
+        parts[corner] = {
+            "ktc": 2 * model.noises.sampling_noise(cin, detail["temperature"]),
+            "switch": 2 * counted.switch, "x_white": 2 * counted.x_white, "flicker": 2 * counted.flicker,
+            "output": 2 * counted.output,
+        }
+        parts[corner]["once"] = sum(parts[corner].values())
+        parts[corner]["windowed"] = parts[corner]["ktc"] + 2 * counted.windowed
+    body = []
+    for key, label, budget in SPLIT_LINES:
+        body.append((label, *(f"{math.sqrt(parts[corner][key]) * 1e6:.1f}" for corner in model.CORNERS), budget))
+    return body
+
+
+SPLIT_LINES = (
+    ("ktc", "kT/Cin of the sampling phase", "as sized"),
+    ("switch", "phase 1 path, switches in series with Cin", "30"),
+    ("x_white", "X loop, white, counted once", "60"),
+    ("flicker", f"X loop, flicker, over {model.noises.persample.RECORD_CYCLES} cycles", "40"),
+    ("output", "output and Z devices, windowed", "80"),
+    ("once", "all, counted once (sized against)", "130 design target, 150 row"),
+    ("windowed", "all, X path windowed as before", ""),
+)
+SPLIT_HEADER = ("Part (uV, differential)", *model.CORNERS, "Budget")
 DESIGN_HEADER = ("Quantity", "Value", "Note")
 FIGURE_HEADER = ("Row", "Unit", *model.SETTLING_CORNERS, "Budget", "Limit", "Worst")
 TARGET_HEADER = ("CCII figure", "Unit", "Target", "Model now", "Corner")
@@ -301,6 +330,7 @@ def main(argv=None):
     for name, item in designs.items():
         results.append((f"{titles[name]}: {item.family.label()}", DESIGN_HEADER, design_rows(item, coefficient)))
         results.append((f"{titles[name]}: predicted rows", FIGURE_HEADER, figure_rows(item, rows)))
+        results.append((f"{titles[name]}: noise per sample by part", SPLIT_HEADER, split_rows(item)))
     results.append(("Targets of the CCII at the built design", TARGET_HEADER,
                     target_rows(targets(designs[built], full))))
     held = optimise.POINT_ROWS if not missed else ("noise", *FALLBACK_ROWS)

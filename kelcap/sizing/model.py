@@ -273,7 +273,7 @@ class Figures:
     detail: dict = field(default_factory=dict)
 
 
-def evaluate(characterised, point, corner_name, coefficient, switch_tables, rounded=None, shares=False):
+def evaluate(characterised, point, corner_name, coefficient, switch_tables, rounded=None):
     """Predicted row figures of one design point at one corner."""
     if characterised.error:
         raise ModelError(f"family {characterised.family.label()} was refused: {characterised.error}")
@@ -294,10 +294,11 @@ def evaluate(characterised, point, corner_name, coefficient, switch_tables, roun
     # noise, at the corners of the rows only
     temperature = circuit.temperature
     if corner_name in CORNERS:
-        z_variance, parts = noises.z_charge(circuit, cin, r_series, point.tz, scale, alpha, shares=shares)
-        noise_uv = noises.input_noise(cin, alpha0, z_variance, temperature) * 1e6
+        counted = noises.counted(circuit, cin, r_series, point.tz, alpha0, scale, alpha)
+        noise_uv = noises.total_noise(cin, counted.once, temperature) * 1e6
+        windowed_uv = noises.total_noise(cin, counted.windowed, temperature) * 1e6
     else:
-        z_variance, parts, noise_uv = None, {}, None
+        counted, noise_uv, windowed_uv = None, None, None
 
     # settling: transfer read through the buffer, plus what the sampling phase left
     cint = alpha0 * cin / coefficient if rounded is None else rounded["cint"]
@@ -337,7 +338,7 @@ def evaluate(characterised, point, corner_name, coefficient, switch_tables, roun
         values["coefficient_pct"] = characterised.copy_pct[corner_name]
     detail = {
         "alpha0": alpha0, "rx": ports.rx, "cx": cx, "rz": ports.rz, "cz": cz, "r_series": r_series,
-        "z_charge": z_variance, "z_shares": parts, "transfer_pct": transfer * 100, "sampling_pct": sampling * 100,
+        "counted": counted, "windowed_uv": windowed_uv, "transfer_pct": transfer * 100, "sampling_pct": sampling * 100,
         "window_error_pct": settling.charge_error(point.tz - SLEW_RESERVE, r_series, cin, ports.rx, cx) * 100,
         "tau_buffer": tau_buffer, "cint": cint, "leak": leak, "temperature": temperature,
         "output_current": output_current, "z_current": z_current, "switch_current": switch_current,

@@ -1,7 +1,8 @@
-"""Noise per sample: kT/C of the sampling phase and the Z-port current integrated over the Z window."""
+"""Noise per sample: kT/C of the sampling phase, and the CCII's noise windowed and counted once."""
 
 import numpy as np
 
+from .. import persample
 from .circuit import BOLTZMANN, PLATE, HELD, solve
 
 # The Z spectrum is solved on a log grid and integrated against the window on
@@ -11,11 +12,9 @@ LOW = 1e3
 HIGH = 5e9
 SOLVED_POINTS = 161
 LOBE_POINTS = 20
-
-
-def window(frequencies, tz):
-    """|T_Z sinc(pi f T_Z)|^2, the weight of a current integrated over T_Z."""
-    return (tz * np.sinc(np.asarray(frequencies) * tz)) ** 2
+ALPHA_FREQUENCY = 1e6
+# sources that reach nothing (the Z devices at Cin) interpolate as zero
+FLOOR = 1e-300
 
 
 def fine_grid(tz, low=LOW, high=HIGH):
@@ -27,46 +26,89 @@ def fine_grid(tz, low=LOW, high=HIGH):
     return np.concatenate([logarithmic, linear])
 
 
-def z_spectrum(circuit, frequencies, cin, r_series, output=1.0, alpha=1.0):
-    """Z current noise of every source in A^2/Hz, [frequency, source], and the source names.
+def alpha_cin(circuit, cin, r_series, output=1.0, alpha=1.0):
+    """Z current over Cin's current at 1 MHz, for a source that acts like Y (M1's channel).
+
+    solve gives the current into Z, and Cin's current leaves X, so the ratio
+    of the two is -alpha_cin.
+    """
+    device = circuit.devices["M1"]
+    voltages, currents = solve(circuit, [ALPHA_FREQUENCY], [(device.drain, device.source)], output, alpha, cin, r_series)
+    plate = voltages[0, circuit.index(PLATE), 0]
+    return float(-(currents[0, HELD.index("Z"), 0] / (2j * np.pi * ALPHA_FREQUENCY * cin * plate)).real)
+
+
+def spectra(circuit, frequencies, cin, r_series, output=1.0, alpha=1.0):
+    """Each source's share of the Z current, of the voltage across Cin and of the direct Z current.
 
     Every device's channel noise and the thermal noise of the switch
     resistance in series with Cin drive the network, with Y and Z held, so
     the X loop's peaking and the copy through the mirrors come out of the
-    same solve, each source once.
+    same solve, each source once. Returns a dict of [frequency, source]
+    arrays (z, cin, flicker, direct in A^2/Hz or V^2/Hz), the source names
+    and alpha_cin.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     sources = circuit.sources(output, alpha)
     injections = [(source, drain) for drain, source, *_ in sources]
     injections.append((PLATE, "X"))
-    _, currents = solve(circuit, frequencies, injections, output, alpha, cin, r_series)
-    gain = np.abs(currents[:, HELD.index("Z"), :]) ** 2
-    densities = np.array([white + flicker / frequencies for _, _, white, flicker, _ in sources]
-                         + [np.full_like(frequencies, 4 * BOLTZMANN * circuit.temperature / r_series)]).T
+    voltages, currents = solve(circuit, frequencies, injections, output, alpha, cin, r_series)
+    z_current = currents[:, HELD.index("Z"), :]
+    plate = voltages[:, circuit.index(PLATE), :]
+    ratio = alpha_cin(circuit, cin, r_series, output, alpha)
+    cin_current = 2j * np.pi * frequencies[:, None] * cin * plate
+    thermal = 4 * BOLTZMANN * circuit.temperature / r_series
+    white = np.array([w + 0 * frequencies for _, _, w, _, _ in sources] + [np.full_like(frequencies, thermal)]).T
+    flicker = np.array([f / frequencies for _, _, _, f, _ in sources] + [np.zeros_like(frequencies)]).T
+    density = white + flicker
     names = [name for *_, name in sources] + ["switches"]
-    return gain * densities, names
+    return {
+        "z": np.abs(z_current) ** 2 * density,
+        "cin": np.abs(plate) ** 2 * density,
+        "flicker": np.abs(plate) ** 2 * flicker,
+        "direct": np.abs(z_current + ratio * cin_current) ** 2 * density,
+    }, names, ratio
 
 
-def z_charge(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS, shares=True):
-    """Charge variance on Cint from the Z current over one window, in C^2, and each source's share.
+def on_grid(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS, shares=True):
+    """The spectra on the fine grid, solved there or on a log grid and interpolated in log-log.
 
-    With solved_points=None the network is solved on every point of the fine
-    grid; otherwise on a log grid whose spectrum is interpolated in log-log.
-    Without shares only the total is interpolated, which the optimiser uses.
+    Without shares the sources are summed before the interpolation, which
+    the optimiser uses.
     """
     grid = fine_grid(tz)
     if solved_points is None:
-        spectrum, names = z_spectrum(circuit, grid, cin, r_series, output, alpha)
-    else:
-        coarse = np.logspace(np.log10(LOW), np.log10(HIGH), solved_points)
-        solved, names = z_spectrum(circuit, coarse, cin, r_series, output, alpha)
-        if not shares:
-            solved, names = solved.sum(axis=1, keepdims=True), ["total"]
-        logs = np.log(np.maximum(solved, 1e-300))
-        spectrum = np.exp(np.array([np.interp(np.log(grid), np.log(coarse), column) for column in logs.T]).T)
-    weighted = spectrum * window(grid, tz)[:, None]
-    parts = np.trapezoid(weighted, grid, axis=0)
-    return float(parts.sum()), dict(zip(names, (float(part) for part in parts)))
+        parts, names, ratio = spectra(circuit, grid, cin, r_series, output, alpha)
+        return grid, parts, names, ratio
+    coarse = np.logspace(np.log10(LOW), np.log10(HIGH), solved_points)
+    solved, names, ratio = spectra(circuit, coarse, cin, r_series, output, alpha)
+    if not shares:
+        switch = {key: value[:, -1:] for key, value in solved.items()}
+        solved = {key: np.concatenate([value[:, :-1].sum(axis=1, keepdims=True), switch[key]], axis=1)
+                  for key, value in solved.items()}
+        names = ["devices", "switches"]
+    parts = {}
+    for key, value in solved.items():
+        logs = np.log(np.maximum(value, FLOOR))
+        found = np.exp(np.array([np.interp(np.log(grid), np.log(coarse), column) for column in logs.T]).T)
+        parts[key] = np.where(found < 1e3 * FLOOR, 0.0, found)
+    return grid, parts, names, ratio
+
+
+def z_charge(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS, shares=True):
+    """Charge variance on Cint from the Z current over one window, in C^2, and each source's share."""
+    grid, parts, names, _ = on_grid(circuit, cin, r_series, tz, output, alpha, solved_points, shares)
+    weighted = np.trapezoid(parts["z"] * persample.window(grid, tz)[:, None], grid, axis=0)
+    return float(weighted.sum()), dict(zip(names, (float(part) for part in weighted)))
+
+
+def counted(circuit, cin, r_series, tz, alpha0, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS):
+    """One half's noise per sample, windowed and counted once, from the summed sources."""
+    grid, parts, names, ratio = on_grid(circuit, cin, r_series, tz, output, alpha, solved_points, shares=False)
+    total = {key: value.sum(axis=1) for key, value in parts.items()}
+    switch = parts["cin"][:, names.index("switches")]
+    return persample.count(persample.Spectra(grid, total["z"], total["cin"], total["flicker"], switch,
+                                             total["direct"], ratio, alpha0), cin, tz)
 
 
 def sampling_noise(cin, temperature):
@@ -75,12 +117,18 @@ def sampling_noise(cin, temperature):
 
 
 def input_noise(cin, alpha0, z_charge_variance, temperature):
-    """Input-referred noise per sample of the differential integrator, in V rms.
+    """Input-referred noise per sample of the differential integrator, in V rms, with the Z charge windowed.
 
     Each half adds kT/Cin and its Z charge referred through alpha0 Cin, and
     the two halves add in power.
     """
     if cin <= 0 or alpha0 <= 0:
         raise ValueError("cin and alpha0 must be positive")
-    half = sampling_noise(cin, temperature) + z_charge_variance / (alpha0 * cin) ** 2
-    return float(np.sqrt(2 * half))
+    return total_noise(cin, z_charge_variance / (alpha0 * cin) ** 2, temperature)
+
+
+def total_noise(cin, ccii_variance, temperature):
+    """Input-referred noise per sample of both halves, in V rms, from one half's CCII variance in V^2."""
+    if cin <= 0:
+        raise ValueError("cin must be positive")
+    return float(np.sqrt(2 * (sampling_noise(cin, temperature) + ccii_variance)))

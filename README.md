@@ -41,7 +41,7 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Self-gain chart, switch table | `make devices` | `doc/gmid/` (committed, generated) |
 | CCII port parameters | `make ports` | printed: the tables' figures beside the schematic port bench at tt, slow_hot and fast_cold |
 | Modulator model | `make model` (`python3 -m kelcap model`) | printed: the Table 4.2 swings and the required integrator gain; `doc/modulator/` (committed, generated) |
-| Sizing | `make size` (`python3 -m kelcap size`) | printed: the design, its predicted rows at every corner, the CCII's targets and the noise-area trade-off; `data/design/integrator.toml` and `doc/sizing/` (committed, generated) |
+| Sizing | `make size` (`python3 -m kelcap size`, then `python3 -m kelcap.sizing.deck`) | printed: the design, its predicted rows and noise parts at every corner, the CCII's targets and the noise-area trade-off; `data/design/integrator.toml`, `doc/sizing/` and the benches' design parameters `benches/design.sp` (committed, generated) |
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
@@ -126,11 +126,12 @@ design, and prints the figures the CCII's second cut must reach. `--workers` set
 it uses (two by default); the result does not depend on it (runs with two and with four workers
 wrote the same files).
 
-On this machine pinned to two cores, with two workers, a sizing run took 302 s of wall time
-(489 s of CPU, 357 MiB at peak in one process, one timed whole-process run). Pinned the same
-way, one schematic run of the CCII's port bench at tt (`signoff sim signoff/integrator.toml
-ccii_ports --schematic --corner tt -j 1`) took 1.40 s (median of three, 1.30 to 1.43 s), so a
-whole sizing costs about as much as 215 runs of that one bench at one corner. Each design point
+On this machine pinned to two cores, with two workers, a sizing run took 251 s of wall time
+(411 s of CPU, one timed whole-process run with the once-counted noise model; the run before
+that model took 302 s and peaked at 357 MiB in one process). Pinned the same way, one
+schematic run of the CCII's port bench at tt (`signoff sim signoff/integrator.toml ccii_ports
+--schematic --corner tt -j 1`) took 1.40 s (median of three, 1.30 to 1.43 s), so a whole sizing
+costs about as much as 180 runs of that one bench at one corner. Each design point
 the optimiser tries needs the port, noise and transfer figures at four corners, which from a
 simulation would take several benches a corner.
 
