@@ -138,3 +138,13 @@ def test_parts_larger_than_their_whole_fail():
 
 def test_differential_adds_both_halves():
     assert persample.differential_uv(1e-9) == pytest.approx(1e6 * math.sqrt(2e-9))
+
+
+def test_crossing_parts_pass_within_their_allowance_and_fail_past_it():
+    across = 1e-17 * single_pole(20e6)
+    persample.count(spectra(cin=across, flicker=1.005 * across), CIN, TZ)
+    with pytest.raises(CountError):
+        persample.count(spectra(cin=across, flicker=1.02 * across), CIN, TZ)
+    persample.count(spectra(cin=across, switch=(1 + 1e-7) * across), CIN, TZ)
+    with pytest.raises(CountError):
+        persample.count(spectra(cin=across, switch=(1 + 1e-5) * across), CIN, TZ)

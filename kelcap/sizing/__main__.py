@@ -189,7 +189,7 @@ def split_rows(rounded):
             "output": 2 * counted.output,
         }
         parts[corner]["once"] = sum(parts[corner].values())
-        parts[corner]["windowed"] = parts[corner]["ktc"] + 2 * counted.windowed
+        parts[corner]["windowed"] = (detail["windowed_uv"] * 1e-6) ** 2
     body = []
     for key, label, budget in SPLIT_LINES:
         body.append((label, *(f"{math.sqrt(parts[corner][key]) * 1e6:.1f}" for corner in model.CORNERS), budget))

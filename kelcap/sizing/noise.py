@@ -58,7 +58,7 @@ def spectra(circuit, frequencies, cin, r_series, output=1.0, alpha=1.0):
     ratio = alpha_cin(circuit, cin, r_series, output, alpha)
     cin_current = 2j * np.pi * frequencies[:, None] * cin * plate
     thermal = 4 * BOLTZMANN * circuit.temperature / r_series
-    white = np.array([w + 0 * frequencies for _, _, w, _, _ in sources] + [np.full_like(frequencies, thermal)]).T
+    white = np.array([np.full_like(frequencies, w) for _, _, w, _, _ in sources] + [np.full_like(frequencies, thermal)]).T
     flicker = np.array([f / frequencies for _, _, _, f, _ in sources] + [np.zeros_like(frequencies)]).T
     density = white + flicker
     names = [name for *_, name in sources] + ["switches"]
