@@ -71,30 +71,29 @@ def test_a_doubled_density_or_a_missing_alpha0_fails(measured):
 def test_white_floor_alone_falls_short():
     # the first cut's window-weighted spectrum holds flicker and the loop's peak besides the white floor
     found = circuit.characterise(cells.ccii(cells.FIRST_CUT), "tt")
-    variance, _ = noise.z_charge(found, 1e-12, 400.0, 19.5e-9)
+    windowed = noise.counted(found, 1e-12, 400.0, 19.5e-9, 1.0).windowed
     parts, _, _ = noise.spectra(found, [10e6], 1e-12, 400.0)
-    white = parts["z"].sum() * 19.5e-9 / 2
-    assert 0.4 < white / variance < 0.6
+    white = parts["z"].sum() * 19.5e-9 / 2 / 1e-12 ** 2
+    assert 0.4 < white / windowed < 0.6
 
 
 def test_ktc_of_both_halves_by_hand():
     # 1 pF at 27 C: kT/C = 1.380649e-23 * 300.15 / 1e-12 = 4.1440e-9 V^2 a half, times two halves
-    assert noise.input_noise(1e-12, 1.0, 0.0, 300.15) == pytest.approx(91.04e-6, rel=1e-3)
-    assert noise.input_noise(1e-12, 1.0, 0.0, 300.15) != pytest.approx(64.37e-6, rel=0.05)
+    assert noise.total_noise(1e-12, 0.0, 300.15) == pytest.approx(91.04e-6, rel=1e-3)
+    assert noise.total_noise(1e-12, 0.0, 300.15) != pytest.approx(64.37e-6, rel=0.05)
 
 
-def test_z_term_refers_through_alpha0():
-    half = noise.input_noise(1e-12, 0.5, 1e-30, 300.15) ** 2
-    whole = noise.input_noise(1e-12, 1.0, 1e-30, 300.15) ** 2
-    ktc = 2 * 1.380649e-23 * 300.15 / 1e-12
-    assert (half - ktc) == pytest.approx(4 * (whole - ktc), rel=1e-9)
+def test_windowed_and_direct_parts_refer_through_alpha0():
+    found = circuit.characterise(cells.ccii(), "tt")
+    half = noise.counted(found, 2e-12, 300.0, 12e-9, 0.5)
+    whole = noise.counted(found, 2e-12, 300.0, 12e-9, 1.0)
+    assert half.windowed == pytest.approx(4 * whole.windowed, rel=1e-9)
+    assert half.output == pytest.approx(4 * whole.output, rel=1e-9)
+    assert half.switch == pytest.approx(whole.switch, rel=1e-9)
 
 
 def test_coarse_spectrum_agrees_with_the_fine_grid():
     found = circuit.characterise(cells.ccii(), "tt")
-    coarse, _ = noise.z_charge(found, 2e-12, 300.0, 12e-9)
-    fine, _ = noise.z_charge(found, 2e-12, 300.0, 12e-9, solved_points=None)
-    assert coarse == pytest.approx(fine, rel=0.01)
     once = noise.counted(found, 2e-12, 300.0, 12e-9, 0.75)
     exact = noise.counted(found, 2e-12, 300.0, 12e-9, 0.75, solved_points=None)
     for part in ("windowed", "switch", "x_loop", "flicker", "output"):
@@ -103,8 +102,9 @@ def test_coarse_spectrum_agrees_with_the_fine_grid():
 
 @pytest.mark.parametrize("cin, alpha0", [(0.0, 1.0), (1e-12, 0.0), (-1e-12, 1.0)])
 def test_bad_inputs_fail(cin, alpha0):
+    found = circuit.characterise(cells.ccii(), "tt")
     with pytest.raises(ValueError):
-        noise.input_noise(cin, alpha0, 0.0, 300.0)
+        noise.counted(found, cin, 300.0, 12e-9, alpha0)
     with pytest.raises(ValueError):
         noise.total_noise(cin if cin <= 0 else -cin, 0.0, 300.0)
 

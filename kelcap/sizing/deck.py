@@ -16,9 +16,7 @@ NOMINAL = 27.0
 
 
 def resistance(fingers, corner):
-    """DAC and X switch in series, on the worst point of their ranges, in ohm."""
-    tables = model.switch_tables()[corner]
-    return tables.resistance(fingers, *model.DAC_RANGE) + tables.resistance(fingers, *model.X_RANGE)
+    return model.phase1_resistance(model.switch_tables()[corner], fingers)
 
 
 def temperature_fit(values):

@@ -261,6 +261,11 @@ class Switches:
         return self._capacitance(SMALL_GATE, voltage)
 
 
+def phase1_resistance(tables, fingers):
+    """DAC and X switch in series with Cin, each at the worst point of its range, in ohm."""
+    return tables.resistance(fingers, *DAC_RANGE) + tables.resistance(fingers, *X_RANGE)
+
+
 @functools.cache
 def switch_tables(folder=gmid.DATA):
     return {name: Switches(name, folder) for name in SETTLING_CORNERS}
@@ -286,9 +291,7 @@ def evaluate(characterised, point, corner_name, coefficient, switch_tables, roun
     cin = point.cin
 
     # switches in series with Cin during the transfer, and the capacitance they add to X
-    r_dac = tables.resistance(point.switch, *DAC_RANGE)
-    r_x = tables.resistance(point.switch, *X_RANGE)
-    r_series = r_dac + r_x
+    r_series = phase1_resistance(tables, point.switch)
     cx = ports.cx + tables.node_capacitance(point.switch, VCM) + tables.small_capacitance(VCM)
 
     # noise, at the corners of the rows only

@@ -70,61 +70,40 @@ def spectra(circuit, frequencies, cin, r_series, output=1.0, alpha=1.0):
     }, names, ratio
 
 
-def on_grid(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS, shares=True):
-    """The spectra on the fine grid, solved there or on a log grid and interpolated in log-log.
+def on_grid(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS):
+    """The spectra on the fine grid, the devices summed and the switches apart.
 
-    Without shares the sources are summed before the interpolation, which
-    the optimiser uses.
+    With solved_points the network is solved on that many log-spaced points
+    and the spectra are interpolated in log-log; with None on every point of
+    the fine grid.
     """
     grid = fine_grid(tz)
-    if solved_points is None:
-        parts, names, ratio = spectra(circuit, grid, cin, r_series, output, alpha)
-        return grid, parts, names, ratio
-    coarse = np.logspace(np.log10(LOW), np.log10(HIGH), solved_points)
-    solved, names, ratio = spectra(circuit, coarse, cin, r_series, output, alpha)
-    if not shares:
-        switch = {key: value[:, -1:] for key, value in solved.items()}
-        solved = {key: np.concatenate([value[:, :-1].sum(axis=1, keepdims=True), switch[key]], axis=1)
-                  for key, value in solved.items()}
-        names = ["devices", "switches"]
+    frequencies = grid if solved_points is None else np.logspace(np.log10(LOW), np.log10(HIGH), solved_points)
+    solved, names, ratio = spectra(circuit, frequencies, cin, r_series, output, alpha)
+    switch = names.index("switches")
+    devices = [column for column in range(len(names)) if column != switch]
     parts = {}
     for key, value in solved.items():
-        logs = np.log(np.maximum(value, FLOOR))
-        found = np.exp(np.array([np.interp(np.log(grid), np.log(coarse), column) for column in logs.T]).T)
-        parts[key] = np.where(found < 1e3 * FLOOR, 0.0, found)
-    return grid, parts, names, ratio
-
-
-def z_charge(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS, shares=True):
-    """Charge variance on Cint from the Z current over one window, in C^2, and each source's share."""
-    grid, parts, names, _ = on_grid(circuit, cin, r_series, tz, output, alpha, solved_points, shares)
-    weighted = np.trapezoid(parts["z"] * persample.window(grid, tz)[:, None], grid, axis=0)
-    return float(weighted.sum()), dict(zip(names, (float(part) for part in weighted)))
+        summed = {"devices": value[:, devices].sum(axis=1), "switches": value[:, switch]}
+        if solved_points is not None:
+            for name, column in summed.items():
+                found = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(column, FLOOR))))
+                summed[name] = np.where(found < 1e3 * FLOOR, 0.0, found)
+        parts[key] = summed
+    return grid, parts, ratio
 
 
 def counted(circuit, cin, r_series, tz, alpha0, output=1.0, alpha=1.0, solved_points=SOLVED_POINTS):
-    """One half's noise per sample, windowed and counted once, from the summed sources."""
-    grid, parts, names, ratio = on_grid(circuit, cin, r_series, tz, output, alpha, solved_points, shares=False)
-    total = {key: value.sum(axis=1) for key, value in parts.items()}
-    switch = parts["cin"][:, names.index("switches")]
-    return persample.count(persample.Spectra(grid, total["z"], total["cin"], total["flicker"], switch,
-                                             total["direct"], ratio, alpha0), cin, tz)
+    """One half's noise per sample, windowed and counted once."""
+    grid, parts, ratio = on_grid(circuit, cin, r_series, tz, output, alpha, solved_points)
+    total = {key: value["devices"] + value["switches"] for key, value in parts.items()}
+    return persample.count(persample.Spectra(grid, total["z"], total["cin"], total["flicker"],
+                                             parts["cin"]["switches"], total["direct"], ratio, alpha0), cin, tz)
 
 
 def sampling_noise(cin, temperature):
     """kT/Cin in V^2, the noise sampled on one input capacitor in phase 2."""
     return BOLTZMANN * temperature / cin
-
-
-def input_noise(cin, alpha0, z_charge_variance, temperature):
-    """Input-referred noise per sample of the differential integrator, in V rms, with the Z charge windowed.
-
-    Each half adds kT/Cin and its Z charge referred through alpha0 Cin, and
-    the two halves add in power.
-    """
-    if cin <= 0 or alpha0 <= 0:
-        raise ValueError("cin and alpha0 must be positive")
-    return total_noise(cin, z_charge_variance / (alpha0 * cin) ** 2, temperature)
 
 
 def total_noise(cin, ccii_variance, temperature):
