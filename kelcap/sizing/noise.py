@@ -80,11 +80,10 @@ def on_grid(circuit, cin, r_series, tz, output=1.0, alpha=1.0, solved_points=SOL
     grid = fine_grid(tz)
     frequencies = grid if solved_points is None else np.logspace(np.log10(LOW), np.log10(HIGH), solved_points)
     solved, names, ratio = spectra(circuit, frequencies, cin, r_series, output, alpha)
-    switch = names.index("switches")
-    devices = [column for column in range(len(names)) if column != switch]
+    # spectra puts the switches last
     parts = {}
     for key, value in solved.items():
-        summed = {"devices": value[:, devices].sum(axis=1), "switches": value[:, switch]}
+        summed = {"devices": value[:, :-1].sum(axis=1), "switches": value[:, -1]}
         if solved_points is not None:
             for name, column in summed.items():
                 found = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(column, FLOOR))))
