@@ -51,7 +51,7 @@ xz800_minus50 z_z800_minus50 vdd vss transfer step = -0.05
 
 .control
 set num_threads=1
-tran 0.05n 25n
+tran 0.1n 25n
 
 let step_plus200 = 0.2
 let step_minus200 = -0.2

@@ -4,7 +4,9 @@ ccii GN hold under one-sided charge traffic at 25 MHz
 * in phase 2, then switches the charged plate onto X in phase 1, so X takes
 * the same charge each cycle. MR passes far more current when GN swings below
 * IBIAS than above it, so GN creeps up over the cycles. The shift is read over
-* phase 2 of the last cycle, when X has settled.
+* phase 2 of the last cycle, when X has settled. A shifted GN moves X by the
+* shift over the loop's gain, and Cin keeps that charge, so the charge Z takes
+* in the last cycle is compared with the first.
 
 .param vcm = 0.6
 
@@ -51,5 +53,14 @@ meas tran idd_first avg supply from=0 to=$&period
 meas tran idd_last avg supply from=$&start to=$&stop
 let idd_rise_pct = 100 * (idd_last / idd_first - 1)
 echo "idd_rise_pct = $&idd_rise_pct"
+
+* charge into Z, first and last cycle
+let qz = integ(i(vz))
+meas tran q_start find qz at=0
+meas tran q_first find qz at=$&period
+meas tran q_before find qz at=$&start
+meas tran q_last find qz at=$&stop
+let charge_drop_pct = 100 * (1 - (q_last - q_before) / (q_first - q_start))
+echo "charge_drop_pct = $&charge_drop_pct"
 .endc
 .end

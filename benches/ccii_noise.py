@@ -1,14 +1,22 @@
 """Post script of ccii_noise: reads the spectra the deck wrote and prints the noise per sample."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kelcap import persample
+from kelcap import persample, spice
 
 PREFIX = "ccii_noise_"
+GROUPS = ("pair", "mirror", "output", "z", "switches", "rest")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICE = re.compile(r"^onoise_n\.xdut\.([^.]+)\.n(sg13_lv_[np]mos)$")
+# the phase 1 path in series with Cin
+SWITCH = "onoise_rs"
+# sums of the device parts may differ from the total by rounding only
+SUM_TOLERANCE = 0.01
 
 
 class ReadError(RuntimeError):
@@ -49,6 +57,99 @@ def scalar(folder, name, column):
     return float(values[0])
 
 
+def transistors(folder):
+    """Nets (drain, gate, source) of every transistor of the ccii subcircuit, by instance in lower case."""
+    folder = Path(folder)
+    for name in ("cells.spice", "deck.sp"):
+        if (folder / name).is_file():
+            text = (folder / name).read_text()
+            break
+    else:
+        raise ReadError(f"{folder} holds no cells.spice or deck.sp to read the ccii from")
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ccii"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 5 and words[5] in MODELS:
+            found[words[0].lower()] = tuple(net.split("__")[0].upper() for net in words[1:4])
+    return found
+
+
+def group_of(nets):
+    """The group a transistor's noise is counted in, from its drain, gate and source."""
+    drain, gate, source = nets
+    ends = {drain, source}
+    if gate in ("GA", "GN") and "X" in ends:
+        return "output"
+    if gate in ("GA", "GN") and "Z" in ends:
+        return "z"
+    if gate in ("X", "Y") and "TAIL" in ends:
+        return "pair"
+    if gate in ("D2", "GA") and ends & {"D2", "GA"} and "VDD" in ends:
+        return "mirror"
+    return "rest"
+
+
+def device_parts(folder, devices):
+    """Every device's Z-current density squared, the phase 1 path's and the total, on one grid."""
+    parts = []
+    for name in ("low", "high"):
+        try:
+            names, values = spice.read_raw(Path(folder) / f"{PREFIX}devices_{name}.raw")
+        except spice.SpiceError as error:
+            raise ReadError(str(error)) from None
+        columns = {key: index for index, key in enumerate(names)}
+        for wanted in ("frequency", "onoise_spectrum", SWITCH):
+            if wanted not in columns:
+                raise ReadError(f"the {name} device sweep has no {wanted}")
+        by_device = {}
+        for key, index in columns.items():
+            match = DEVICE.match(key)
+            if match:
+                by_device[match.group(1)] = values[:, index] ** 2
+        missing = sorted(set(devices) - set(by_device))
+        if missing:
+            raise ReadError(f"the {name} device sweep has no noise of {', '.join(missing)}")
+        parts.append((values[:, columns["frequency"]], by_device, values[:, columns[SWITCH]] ** 2,
+                      values[:, columns["onoise_spectrum"]] ** 2))
+    (f_low, low, s_low, t_low), (f_high, high, s_high, t_high) = parts
+    if not np.isclose(f_low[-1], f_high[0], rtol=1e-9):
+        raise ReadError("the device sweeps do not meet")
+
+    def joined(first, second):
+        return np.concatenate([first, second[1:]])
+
+    return (joined(f_low, f_high), {key: joined(low[key], high[key]) for key in low},
+            joined(s_low, s_high), joined(t_low, t_high))
+
+
+def shares(frequency, devices, by_device, switch, total, tz):
+    """Each group's share of the windowed Z noise, in %."""
+    weight = persample.window(frequency, tz)
+
+    def windowed(density):
+        return float(np.trapezoid(density * weight, frequency))
+
+    whole = windowed(total)
+    if not whole > 0:
+        raise ReadError("the windowed Z noise is not positive")
+    found = {group: 0.0 for group in GROUPS}
+    for name, density in by_device.items():
+        if name in devices:
+            found[group_of(devices[name])] += windowed(density)
+    found["switches"] = windowed(switch)
+    named = sum(found.values())
+    if named > whole * (1 + SUM_TOLERANCE):
+        raise ReadError(f"the devices' parts add to {named / whole:.3f} of the total")
+    found["rest"] += whole - named
+    return {group: 100 * value / whole for group, value in found.items()}
+
+
 def measure(folder):
     transfer = table(folder, "cin", ["alpha_cin", "kelvin", "resistance", "capacitance", "window"])
     alpha_cin, kelvin, resistance, cin, tz = (float(transfer[key][0]) for key in
@@ -78,6 +179,9 @@ def measure(folder):
     )
     counted = persample.count(spectra, cin, tz)
     uv = persample.differential_uv
+    devices = transistors(folder)
+    frequency_grid, by_device, switch_part, total = device_parts(folder, devices)
+    share = shares(frequency_grid, devices, by_device, switch_part, total, tz)
     return {
         "sample_uv": uv(counted.windowed),
         "once_uv": uv(counted.once),
@@ -85,11 +189,14 @@ def measure(folder):
         "x_white_uv": uv(counted.x_white),
         "flicker_uv": uv(counted.flicker),
         "output_uv": uv(counted.output),
+        "x_loop_uv": uv(counted.x_loop),
+        "ccii_uv": uv(counted.x_loop + counted.output),
         "white_nv": 1e9 * np.sqrt(white),
         "flicker_1hz_uv": 1e6 * np.sqrt(coefficient),
         "white_pa": 1e12 * np.sqrt(z["density"][np.argmin(np.abs(frequency - persample.FIT_HIGH))]),
         "flicker_pa": 1e12 * np.sqrt(z["density"][0]),
         "alpha_cin": alpha_cin,
+        **{f"share_{group}_pct": value for group, value in share.items()},
     }
 
 

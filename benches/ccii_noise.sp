@@ -9,7 +9,9 @@ ccii noise per sample of the charge transfer, windowed and counted once
 * times Cin's current, and the voltage across Cin with the switch's noise
 * voltage as input, which gives that source's gain.
 * Each is swept log from 1 kHz to 10 MHz, then linear to 5 GHz with 20
-* points per lobe of the 19.5 ns window.
+* points per lobe of the 19.5 ns window. The Z current is swept once more with
+* every device's part written out, from which the post script takes the
+* share of each group of devices.
 
 .param vcm = 0.6
 .include design.sp
@@ -69,6 +71,14 @@ noise v(zs) vy lin 2000 10meg 5g
 setplot previous
 let density = onoise_spectrum^2
 wrdata ccii_noise_z_high.txt density
+
+* every device's part of the Z current on a coarser grid, for the shares by group
+noise v(zs) vy dec 10 1k 10meg 1
+setplot previous
+write ccii_noise_devices_low.raw
+noise v(zs) vy lin 500 10meg 5g 1
+setplot previous
+write ccii_noise_devices_high.raw
 
 noise v(b) vy dec 50 1k 10meg
 setplot previous

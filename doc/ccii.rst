@@ -10,28 +10,26 @@ fit in 1.2 V on SG13G2 (see "Why this topology" below).
 Circuit
 -------
 
-The NMOS pair M1 and M2 compares Y with X. Its PMOS mirror load M3 and M4 drives GA, the gate of
-the PMOS output device MP. The NMOS output device MN pulls X down. Its gate GN follows GA through
-the capacitor CC, so a step on X drives both output devices in opposite directions and the X
-current can reach many times the quiescent current (class AB). MPZ and MNZ share the gates of MP
-and MN, so they copy the X current to Z (α0 set by the width ratio, 1 here).
+The NMOS pair M1 and M2 compares Y with X. Its PMOS mirror M3 and M4 returns k = 14/16 of M2's
+current to GA, and the rest of M1's current flows through M5, a PMOS diode on GA. MP pushes X and
+MPZ pushes Z, both mirroring M5. The NMOS output device MN pulls X down. Its gate GN follows GA
+through the capacitor CC, so a step on X drives both output devices in opposite directions and
+the X current can reach many times the quiescent current (class AB). MNZ shares GN with MN, so
+Z receives a copy of the X current (α0 set by the width ratio, 1 here). GA is a low-impedance
+node, and the loop's dominant pole is the capacitor on X, in the integrator Cin. The section
+"The second cut's X loop" gives the arithmetic.
 
-GN needs a DC level that does not drift. It comes from the bias diode MB through MR, a long
-device in weak inversion whose gate sits on the diode MRB. MS feeds MRB with 80 to 140 nA, so MR
-is 0.8 to 2 MΩ at tt, slow_hot, fast_cold, ss at −40 °C and ff at 125 °C and 1.08 V, and the gate
-leakage of MN (tens of picoamps) moves GN by well under a millivolt at rest. With CC this gives
-a small-signal hold time constant of 0.12 to 0.31 µs, three to eight clock periods. The hold is
-not symmetric, though. MR conducts exponentially more when GN is driven below IBIAS but
-saturates at about 14 nA when GN is driven above it, so repeated transfers of one sign pump GN
-upwards (``benches/ccii_hold.sp``), and GN recovers from a large upward step at only about
-65 mV/µs. A device simply cut off was tried first. Its
-leakage was smaller than the gate leakage of MN, and GN settled 10 to 80 mV below the bias
-diode, depending on the corner.
+GN needs a DC level that does not drift. It comes from the bias diode MB through MR and MRP in
+series. MR is a long NMOS whose gate sits on the diode MRB, which MS feeds with a fraction of a
+microamp. MRP is a long PMOS whose source sits on IBIAS, whose gate is on VSS and whose well is
+IBIAS. At rest the chain carries no current and is a few megohms. When GN swings above IBIAS the
+current saturates in MR, and when it swings below, in MRP, so a transfer moves GN's level by a
+millivolt or so. With a single MR, as in the first cut, the current grew exponentially when GN
+dipped, and one 0.2 V transfer pumped GN by 30 mV or more.
 
-MN therefore carries a mirrored copy of IBIAS (20 µA), and the loop sets MP to the same current,
-because X carries no DC current. The capacitor CM in series with the triode device MZ splits the
-poles at GA and X. MZ puts a zero near the output pole, which without it leaves the X loop
-ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
+MN carries a mirrored copy of IBIAS (5 µA at MB 12 and MN 6 fingers), and the loop sets MP to
+the same current because X carries no DC current. MP and M5 have equal finger counts at M5's
+share of the tail, so MP's own mirror gives about that current and the pair stays balanced.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -55,15 +53,15 @@ ringing at about 90 MHz when a 1 pF capacitor dumps its charge into X.
      - supply
      - 1.2 V and 0 V
 
-The sizes below are the first cut's (``cells.FIRST_CUT``), and every figure in this note up to
-the section "Layout" was measured on them. Since the sizer, ``make`` draws the cell at the sizes of the design that
-``data/design/integrator.toml`` names (``doc/sizing.rst``). That is now the sizer's noise
-design, with MB of 12 fingers, MT of 24, the PMOS mirror at 0.5 µm, and MN, MP and their Z
-copies of 6 fingers each (α0 = 1), so the output and Z devices carry 5 µA each. The extracted
-figures of that cell are in ``signoff/pending``. The section "Layout" compares drawings at the
-sizes the sizer chose before it counted the noise once (MN and MP of 8 fingers, Z copies of 6).
+``make`` draws the cell at the sizes of the design that ``data/design/integrator.toml`` names
+(``doc/sizing.rst``). The sizer starts from the second cut's sizes (``cells.SECOND_CUT``) and
+chooses the bias density, the tail (40, 60 or 80 µA), the lengths of the NMOS mirror and of the
+output PMOS, and the output and Z devices' finger counts. The built design, the sizer's noise
+design, has the sizes below. The figures of the sections "Port figures" to "Before and after"
+were measured on the first cut, whose X loop had CM and MZ in place of M5 and a single MR as
+its hold.
 
-.. list-table:: First-cut sizes (``kelcap/cells.py``), quiescent currents at tt
+.. list-table:: Built sizes (``data/design/integrator.toml``), quiescent currents at tt
    :header-rows: 1
 
    * - Group
@@ -74,40 +72,296 @@ sizes the sizer chose before it counted the noise once (MN and MP of 8 fingers, 
    * - mirror_n (NMOS)
      - MB, MT, MN, MNZ
      - 0.5 / 0.5
-     - 4, 8, 8, 8
-     - 10, 20, 20, 20 µA
+     - 16, 128, 10, 10
+     - 10, 80, 6.25, 6.25 µA
    * - pair (NMOS)
      - M1, M2
      - 2.0 / 0.5
-     - 8, 8
-     - 10 µA each
+     - 24, 24
+     - 40 µA each
+   * - load_p (PMOS)
+     - M3, M4
+     - 1.0 / 0.5
+     - 16, 14
+     - 40, 35 µA
    * - mirror_p (PMOS)
-     - M3, M4, MP, MPZ
+     - M5, MP, MPZ
      - 1.0 / 0.3
-     - 4, 4, 8, 8
-     - 10, 10, 20, 20 µA
+     - 8, 10, 10
+     - 5, 6.25, 6.25 µA
    * - hold (NMOS)
-     - MRB, MR
+     - MRB
      - 0.3 / 2.0
-     - 8, 2
-     - about 100 nA, 0
+     - 8
+     - a fraction of a microamp
+   * - chain (NMOS)
+     - MR
+     - 0.3 / 2.0
+     - 8
+     - 0
+   * - hold_p (PMOS, well on IBIAS)
+     - MRP
+     - 0.3 / 2.0
+     - 2
+     - 0
    * - feed (PMOS)
      - MS
      - 0.3 / 8.0
      - 2
-     - about 100 nA
-   * - null (NMOS)
-     - MZ
-     - 0.5 / 0.7
-     - 2
-     - 0 (triode, gate at VDD)
+     - a fraction of a microamp
 
-CC is a 10 × 10 µm cap_cmim (about 156 fF) with its top plate on GN, and CM an 11 × 11 µm one
-(about 183 fF) with its top plate on the MZ side. Every row carries one dummy finger at each end.
-The Z mirrors run at a VGS − VT of 0.11 to 0.15 V over the corners (gm/ID about 12 S/A), which
-is moderate inversion rather than the strong inversion the plan asks of them. They share their
-gates with MP and MN, so they cannot be sized apart from the X devices. The pair runs in weak
-inversion.
+CC is a 12 × 12 µm cap_cmim (about 0.22 pF) with its top plate on GN. Every matched row
+carries one dummy finger at each end. M5 has half as many fingers as MB, so it runs at MN's
+current density, and MP with as many fingers as MN then balances the pair. The pair runs in
+weak inversion, the output and Z devices in moderate inversion (gm/ID 12 to 17).
+
+The second cut's X loop
+-----------------------
+
+The first cut holds X with a two-stage amplifier compensated by CM and the triode device MZ from
+X to GA. With the design's Cin (2.41 pF through the 131 Ω phase 1 path) on X, that loop crosses
+over at 28 to 37 MHz with 25 to 32° of phase margin on the schematic at tt and slow_hot (loop
+broken at the gate of M2), so a transfer rings at about 35 MHz. We replace the compensation and
+size the loop for noise, margin and settling together. This section is the plan with its
+arithmetic, and the figures marked as scratch runs come from hand-edited schematic netlists run
+at tt and slow_hot (fast_cold where named) outside the repository, with the transfer read at
+19.5 ns against 110 ns and the noise counted by ``benches/ccii_noise.py``.
+
+Why no capacitor on X
+~~~~~~~~~~~~~~~~~~~~~
+
+Z copies the whole current of MP and MN, and that includes the current into every capacitor on
+X, not only Cin's. The X loop's noise voltage drives a current into each such capacitor C as
+well, so its noise reaches Z scaled by about (1 + C/Cin)² in power. A Miller capacitor from X to
+GA costs more: when GA must sit at a new level after a transfer, the charge CM·ΔGA flows through
+X and is counted at Z as it leaves. On the first cut α_cin is 1.10, and the 2 mV transfer of the
+scratch runs reads 1.4 % at tt and 36 % at slow_hot, a tail that follows GA as GN relaxes. So
+the second cut puts no compensation capacitor on X, and Cin itself sets the dominant pole (load
+compensation).
+
+The loop
+~~~~~~~~
+
+The first stage keeps the NMOS pair M1/M2 with a PMOS current mirror M3/M4, but M4 takes only
+k = 14/16 of M3's current. The rest of M1's current flows through M5, a PMOS diode on GA. MP and
+MPZ mirror M5, so GA is a low-impedance node whose pole gm5/C_GA sits well above the loop's
+crossover, and X is the only high-impedance node. GN still follows GA through CC, so MN pulls as
+hard as MP pushes.
+
+The loop's transconductance at X is G_m = gm1 · (1 + k)/2 · (gmp + c·gmn)/g_GA, where c is the
+share of GA's swing that CC passes to GN (about 0.9 above a few megahertz) and g_GA is gm5 plus
+the output conductances of M1 and M4 at GA, together about 1.6 gm5. The first stage's gain
+A1 = gm1 (1 + k)/(2 g_GA) is therefore only 5 to 6. The crossover is G_m/C_X with C_X ≈ Cin. For
+an error of 0.05 % in 19.5 ns a single pole must sit at ln(2000)/19.5 ns, 62 MHz, and 57 MHz
+gives the integrator's 0.1 %, so G_m must reach about 1 mS at 2.5 pF. For 60° of margin the GA
+pole g_GA/C_GA must be 1.73 times higher, which with C_GA near 0.11 pF asks
+gm1 · gm_out ≥ 1.73 ω_c² C_GA C_X · 2/(1 + k), about 7·10⁻⁸ S², gm_out being gmp + c·gmn.
+
+Noise
+~~~~~
+
+With one dominant pole at Cin, one half's X-loop variance counted once is n·kT/Cin with
+n = 2γ(1 + gm3/gm1 + …) · G_m/gm1, and G_m/gm1 is the current gain from the pair to X,
+(1 + k)/2 · gm_out/g_GA. With MP as large as M5 that gain is fixed by the ratios, so a larger
+tail raises G_m with gm1 and leaves n where it is; it reads 3.8 to 3.9 on the schematic. Only a
+smaller MP/M5 with a larger gm1 to keep G_m lowers n. For the plan's 60 µV of white noise,
+differential at 125 °C and 2.41 pF, n must be below about 0.8, which needs gm1 near 3 mS, some
+190 µA per input device at slow_hot's gm/ID of 17. That does not fit in the integrator's supply
+row, and a smaller MP/M5 also lowers MP's peak current (below). We spend 40 to 80 µA on the tail,
+as the sizer chooses, which leaves 110 to 140 µV differential.
+
+The output and Z devices add, counted over T_Z, σ² = 4kTγ (α0²·gm_out + gm_z) T_Z / (2 α0² Cin²)
+per half. For the plan's 80 µV at α0 = 1, T_Z = 19.5 ns and 125 °C, gm_out must stay below about
+66 µS, 1.5 µA per device in weak inversion. The GA pole alone then asks g_GA ≥ 1.73 ω_c C_GA,
+about 70 µS, which with MP as large as M5 is already the whole of gm_out, and the X-loop line
+asks a far larger gm1 besides. So the two noise lines cannot be met with the supply row. The
+output devices run at a few microamps in moderate inversion (gm/ID 12 to 17), and at 5 µA they
+leave about 150 µV.
+
+The class-AB drive
+~~~~~~~~~~~~~~~~~~
+
+A 0.2 V transfer moves 0.48 pC, and MN and MP must carry 60 µA or more for it to slew in under
+8 ns. MN gets its drive through CC, since GA can rise close to VDD. MP's peak is M5's peak
+(at most the tail current) times MP/M5, so MP and M5 are the same size and the tail sets it. The
+output devices are wide at their quiescent current, so a small swing of GA brings a large current
+and GN moves less.
+
+The hold of GN
+~~~~~~~~~~~~~~
+
+The first stage's DC gain is only A1, 5 to 6, so a shift of GN turns into an X error of about
+ΔGN·(gmn/gmp)/A1, and Cin keeps that charge. The first cut's MR conducts exponentially when GN
+dips below IBIAS. In the scratch runs a 0.2 V transfer that pulls GA down pumped GN up by 31 to
+38 mV and cost 6 to 8 % of the charge. The second cut puts a long PMOS, MRP, in series with MR.
+MRP's source and well sit on the IBIAS node and its gate on VSS, so it conducts at the bias
+diode's VGS. Current into GN then saturates in MRP and current out of GN in MR, and one transfer
+moves GN by about a millivolt, while the small-signal hold is a few megohms as before. A single
+0.2 V transfer then keeps a charge gain of 0.990.
+
+That bounds each transfer but does not stop the pumping. Under one-sided traffic the millivolts
+add up over tens of cycles, faster than the hold returns them (about 1 µs), and the charge gain
+falls cycle by cycle, in the second review's clocked runs to 0.968 at tt and 0.936 at slow_hot
+after 60 cycles of +0.2 V. ``ccii_hold`` now prints that fall (``charge_drop_pct``). The cure is
+a GN level set again in every φ2 while X is idle, which is the Z-port cut's hold. Because MRP
+passes only nanoamps, the cell also takes microseconds to reach its operating point after
+power-up, which ``ccii_startup`` reads. MR has 8 fingers, four times the first cut's, to pull
+GN down from its power-up level faster.
+
+Where the loop stops
+~~~~~~~~~~~~~~~~~~~~
+
+With X open, C_X falls to its own 0.1 pF, most of it M2's gate, and the crossover rises past
+the GA pole, so the loop has no margin there (−9 to −13° on the schematic). To hold 60° at 0 pF the GA pole would have to sit above G_m/C_par,
+which asks gm5/C_GA near 1 GHz and gm1 · gm_out several times the product above. We take that
+row as out of reach for a load-compensated loop. A grounded capacitor on X does not change the
+charge gain, but about a picofarad is needed for 40 to 50° and it costs its (1 + C/Cin)² in
+noise. In the integrator X is never open during a phase: φ1 loads it with Cin through the
+switches, and in φ2 the reset switch holds it, where the loop gain G_m·R_switch is 0.3 to 0.65
+and no crossover exists. X floats in the 0.5 ns gaps, and the integrator must also hold X
+through its reset switch before the clock starts.
+
+Attempts
+~~~~~~~~
+
+.. list-table:: Scratch runs of each attempt, schematic, tt / slow_hot, design's Cin
+   :header-rows: 1
+
+   * - Attempt
+     - Transfer error, 0.2 V / 2 mV
+     - Noise counted once, µV
+     - Finding
+   * - 1. first cut's loop with the pair tripled (tail 60 µA, 24 fingers), CM 25 µm, MZ 2 µm long
+     - 8.5, 7.1 % / 14.0, 12.2 %
+     - 258, 294
+     - 71° at Cin, but charge gain 1.066 from CM's charge and α_cin 1.47
+   * - 2. first cut's currents, pair 16 fingers, CM 18 µm, MZ 2 µm long, weaker hold
+     - 8.0, 14.7 % / 18.6, 24.0 %
+     - 276, 312
+     - MZ's zero leaves a doublet near 19 MHz that sets the tail
+   * - 3. load compensation with 20 kΩ from GA to D2 (ideal), no CM
+     - 2.0, 1.8 % / 1.0, 1.8 %
+     - 212, 230
+     - settles, but GN's leak through MR moves X by 34 µV after a 2 mV transfer
+   * - 4. load compensation with M5, first cut's hold
+     - 1.4, 2.2 % / 0.01, 0.33 %
+     - 204, 220
+     - charge gain 0.90 to 0.92 from GN pumping
+   * - 5. the second cut (M5, bounded hold, 80 µA tail, 6-finger outputs), at 2.41 pF
+     - 0.05, 0.35 % / 0.004, 0.04 %
+     - 205, 221
+     - no margin at 0 pF, as above; GN still pumps under one-sided traffic
+
+The built cell
+~~~~~~~~~~~~~~
+
+The sizer then chose the tail, the bias density and the output devices against the integrator's
+rows, and ``make`` draws its noise design (MB 16, tail 80 µA, MN, MP and their copies at
+6.25 µA, L 0.5/0.3 µm), with Cin of 1.78 pF through 131 Ω at tt. ``signoff run`` reads on the
+extracted cell, worst of tt, slow_hot and fast_cold:
+
+.. list-table:: The second cut's targets, extracted, at the design's Cin
+   :header-rows: 1
+
+   * - Figure
+     - First cut (2.41 pF)
+     - Second cut (1.78 pF)
+     - Target
+   * - CCII noise counted once, X loop with output and Z devices
+     - 349 to 362 µV
+     - 305 to 340 µV
+     - 110 µV
+   * - X loop's part, white and flicker
+     - 291 to 302 µV
+     - 148 to 190 µV
+     - 75 µV
+   * - output and Z devices' part
+     - 176 to 202 µV
+     - 267 to 282 µV
+     - 80 µV
+   * - X overshoot, X open / 1 pF / design's Cin
+     - 5.8 to 37 / 45 to 75 / 43 to 66 %
+     - oscillates / 30 to 39 / 9.8 to 16.2 %
+     - 10 %
+   * - transfer error at 19.5 ns, worse of 0.2 V and 2 mV
+     - 12.0 to 45.9 %
+     - 0.020 to 0.144 %
+     - 0.05 %
+   * - supply of one CCII at rest
+     - 41.8 to 42.5 µA
+     - 103.8 to 105.7 µA
+     - 100 µA
+   * - charge lost over 60 cycles of −0.2 V (``ccii_hold``, 1 pF)
+     - 30 to 45 % (schematic)
+     - 13.9 to 19.9 %
+     - 0.1 %
+
+The output part grew because the design's Cin is smaller and its output devices carry more
+current. Every noise row, the X-open overshoot, the 0.05 % settling target at slow_hot and the
+supply share stay open in ``signoff/pending``, each with the arithmetic above that puts it out
+of reach for this loop inside the supply row. ``ccii_noise`` groups the devices of the extracted
+netlist by the nets they connect and splits the windowed Z noise as follows.
+
+.. list-table:: Share of the windowed Z noise power by group, extracted (``ccii_noise``)
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - slow_hot
+     - fast_cold
+   * - pair M1, M2
+     - 15.4 %
+     - 17.2 %
+     - 14.1 %
+   * - mirror M3, M4 and the GA diode M5
+     - 17.1 %
+     - 20.3 %
+     - 14.8 %
+   * - output devices MN, MP
+     - 30.7 %
+     - 27.8 %
+     - 32.8 %
+   * - Z devices MNZ, MPZ
+     - 31.3 %
+     - 28.8 %
+     - 33.1 %
+   * - phase 1 switches
+     - 1.2 %
+     - 1.2 %
+     - 1.0 %
+   * - rest (tail, bias, hold, dummies)
+     - 4.4 %
+     - 4.7 %
+     - 4.2 %
+
+The models beside the extracted benches, at the design's Cin:
+
+.. list-table:: Table model (``kelcap.ccii``, ``kelcap.sizing``) against the extracted cell, tt / slow_hot / fast_cold
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Extracted
+     - Tolerance or listing
+   * - X loop white, counted once (µV)
+     - 155 / 178 / 139
+     - 162 / 185 / 145
+     - 15 % (``tests/test_sizing_noise.py``, against the schematic)
+   * - output and Z devices (µV)
+     - 274 / 281 / 267
+     - 275 / 282 / 267
+     - 15 %, as above
+   * - β bandwidth (MHz)
+     - 687 / 561 / 795
+     - 485 / 392 / 571
+     - 10 % against the schematic (669 / 550 / 776, ``make ports``); extraction adds 30 %
+       more capacitance than the tables see, which stays listed under ``open:ccii:f_beta``
+   * - X loop crossover / margin with Cin
+     - 98 / 73 / 123 MHz, 64 / 68 / 59°
+     - overshoot 12.7 / 9.8 / 16.2 %
+     - 10 % and 5° against a schematic loop-gain run (``tests/test_ccii_loop.py``); the bench
+       can only read the loop's overshoot
+
 
 Why this topology
 -----------------
@@ -678,7 +932,9 @@ row in ``signoff/pending``.
      - 2.76 %
      - 0.1 %
 
-The fixes go together: Z outputs whose drain voltage is held apart from X (cascodes or longer
-devices), Z devices sized apart from MP and MN for noise, a symmetric or switched hold for GN,
-and a compensation that holds for 0 to 2 pF on X after extraction, with a tighter layout of GA,
-D2 and X. The crossings have not been run on these benches (``unbuilt:run:crossings``).
+The second cut answered the compensation (section "The second cut's X loop"): the transfer
+error is 0.020 to 0.144 % where it was 12 to 46 %, and the overshoot with the design's Cin is
+9.8 to 16.2 %. Still open are Z outputs whose drain voltage is held apart from X (cascodes or
+longer devices), a GN level set in every φ2 so that one-sided traffic does not pump it, and the
+noise, which this loop cannot bring to the plan's lines inside the supply row. The crossings
+have not been run on these benches (``unbuilt:run:crossings``).

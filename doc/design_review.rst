@@ -425,3 +425,174 @@ second cut.
      - ``tests/test_persample.py`` and ``tests/test_benches.py``: on a white stand-in the two
        differ by 2·(1 − e^(−T_Z/τ)) and swapping them fails. ``tests/test_sizing_noise.py``:
        both held against the bench within 15 %.
+
+The CCII's second cut: the X loop
+---------------------------------
+
+Findings 17 to 19 of the noise probe come in with the second cut. A fresh reviewer then took the
+second cut's netlist (the load-compensated loop with M5, the bounded hold with MRPB and MSN, an
+80 µA tail, MN, MP and their copies at 5 µA) with the specification and the architecture, and
+simulated it at the three corners and the crossings. The plan's text reached that reviewer
+empty, because the extract cut at an earlier mention of its closing heading, so its findings
+rest on the netlist alone (finding 26). A second fresh reviewer then read the plan itself
+(findings 34 on). Neither ran extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Two thirds of the windowed Z noise at 2.54 pF was the X loop's voltage noise, over a
+       bandwidth set by about 0.9 pF, and the drawn cell had a slow small-signal tail.
+     - blocker
+     - No capacitor on X. Cin is the loop's dominant pole, GA is held low by the diode M5, and
+       the Miller network CM and MZ is gone with its doublet (``doc/ccii.rst``, "The second
+       cut's X loop"). The white part is then n·kT/Cin with n set by G_m/gm1, which the 100 µA
+       of one CCII cannot bring to the plan's line.
+     - ``signoff run``: ``ccii_noise.x_loop_uv`` against 75 µV and ``ccii_transfer`` with a
+       0.2 V and a 2 mV transfer from the design's Cin at three corners.
+       ``tests/test_ccii_loop.py``: the table model's margin against a schematic run.
+   * - 18
+     - The output and Z devices left about 213 µV at 2.54 pF.
+     - blocker
+     - Output devices in deep weak inversion at a few microamps, the class-AB drive through
+       CC for MN and the tail for MP. The noise lines and the loop's product rule cannot both
+       be met inside 100 µA, and the sizer holds the supply row with it.
+     - ``signoff run``: ``ccii_noise.output_uv`` against 80 µV. ``make size``: the noise split
+       by part beside the plan's lines.
+   * - 19
+     - The stationary window counted the X path twice in power.
+     - major
+     - Settled by the once-counted figures of findings 21 to 23; the integrator's noise bench
+       decides between the two counts when it exists.
+     - ``ccii_noise.once_uv`` beside ``sample_uv``; ``unbuilt:bench:noise``.
+   * - 26
+     - The plan handed to the first reviewer was empty.
+     - blocker
+     - A second fresh reviewer got the plan and the circuit description with the netlist.
+     - Findings 34 on.
+   * - 27
+     - ``.noise`` of the voltage across Cin, the path resistor noiseless: the X loop leaves
+       105 to 136 µV differential counted once (tt, fast_cold, slow_hot), and kT/Cin with it
+       already fills the 150 µV row.
+     - blocker
+     - None inside the supply row with this loop. The lever is a fully differential X
+       amplifier for both halves, written down in the plan; the row stays open with the
+       arithmetic.
+     - ``signoff run``: ``ccii_noise.x_loop_uv`` and ``ccii_noise.ccii_uv``;
+       ``open:ccii:noise_x_loop`` in ``signoff/pending``.
+   * - 28
+     - A +0.2 V transfer at slow_hot is 0.333 % short at 19.5 ns and reaches 0.1 % at 21.5 ns.
+       MP's peak current is M5's, at most the tail, times MP/M5.
+     - blocker
+     - More tail or a larger MP/M5 at the price of noise; the sizer now holds the loop's
+       margin and the settling row and picks the tail (40, 60 or 80 µA) against supply.
+     - ``signoff run``: ``ccii_transfer.error_large_pct`` at three corners;
+       ``open:ccii:transfer_settling``.
+   * - 29
+     - With MRPB and MSN, VRP sits within 3 mV of VSS and the chain passes 1 to 6 nA. From all
+       nodes at 0 V and VDD ramped in 1 µs, GN is 0.51 V at 1 µs and reaches the bias diode
+       only after about 40 µs.
+     - major
+     - MRPB and MSN removed, MRP's gate on VSS, MR widened from 2 to 8 fingers. In scratch
+       runs on the schematic (80 µA tail, 2.41 pF) GN is within 7 mV of IBIAS after 5 µs at
+       the three corners.
+     - ``benches/ccii_startup.sp`` (X at 5 µs against 10 µs, ``ccii_startup`` stretch row):
+       0.73 to 4.4 mV after extraction on the built cell, against 1 mV; ``open:ccii:startup``.
+   * - 30
+     - With X open the loop oscillates near 350 MHz (X from 0.25 to 0.77 V); 100 fF on X
+       still rings, 200 fF and more or Cin through the path are stable.
+     - major
+     - Not taken: 200 to 500 fF on X cost 4 to 8 % of the X loop's noise and raise the
+       slow_hot transfer error from 0.37 to 0.7 to 1.4 % in scratch runs. The integrator must
+       hold X through its reset switch whenever Cin is off X, before the clock too.
+     - ``signoff run``: ``ccii_loop.open_pct``; ``open:ccii:loop_margin``. The integrator's
+       step bench with the clock held (``unbuilt:bench:step``).
+   * - 31
+     - The copy gain moves with Z: α 0.962 at Z = 0.4 V and 1.019 at 0.8 V at tt, and a 0.2 V
+       transfer compresses it by 0.9 %.
+     - major
+     - The Z-port cut (cascodes or longer Z devices).
+     - ``ccii_copy`` stretch rows; ``open:ccii:copy_spread``.
+   * - 32
+     - The netlist had α0 = 1 and the copies sized as the X devices, where the architecture
+       makes α0 and the copies sizing variables.
+     - major
+     - α0 and the output scale stay the sizer's variables; the second cut fixes only the X
+       loop's sizes and the family axes.
+     - ``make size``: the design file's α0 and finger counts.
+   * - 33
+     - The tail carries 65.7 µA instead of 81 µA at ss_cold (MT at 0.198 V), and X sits 2.4 mV
+       (tt) to 6.2 mV (ff_hot_low) above Y.
+     - minor
+     - The tail is read from the cell's own operating point in the sizer; the X offset is a
+       listed miss.
+     - ``tests/test_ccii_op.py`` (``open:test:ccii_x_offset``); the headroom table.
+   * - 34
+     - A clocked bench of 60 cycles of +0.2 V transfers, φ2 reset through 300 Ω: each transfer
+       moves GN by 0.7 to 1.1 mV, but GN climbs 28, 56 and 18 mV (tt, slow_hot, fast_cold) and
+       the charge gain falls from 0.990 to 0.968, 0.936 and 0.975. After 20 idle cycles GN is
+       still 18 to 40 mV high.
+     - major
+     - The bounded hold limits each transfer only; the plan now says so. A GN level set again
+       in every φ2 belongs to the Z-port cut.
+     - ``ccii_hold.charge_drop_pct`` (``ccii_charge_drift`` stretch row, 0.1 %) at three
+       corners; ``tests/test_ccii_benches.py`` reads a drifting copy's fall within 3 %.
+   * - 35
+     - The charge gain depends on sign and size: 0.980 to 0.983 for −0.2 V, 0.990 for +0.2 V,
+       0.992 to 0.994 for 2 mV at every corner.
+     - major
+     - The Z-port cut: MNZ at the drain voltage of MN (cascode or longer devices).
+     - ``ccii_transfer.charge_gain`` and ``charge_gain_small`` at three corners, ``ccii_copy``.
+   * - 36
+     - The design misses the noise and settling rows by the plan's own figures, and the plan
+       did not say so.
+     - major
+     - The plan and ``signoff/pending`` name both rows with their figures; the sizer prints
+       them as misses.
+     - ``make size`` (predicted rows); ``open:sizing:every_row``.
+   * - 37
+     - The product rule had (1 + k)/2 where 2/(1 + k) follows from p_GA ≥ 1.73 ω_c, and 1.5 mS
+       did not follow from it.
+     - minor
+     - Corrected in the plan; the conclusion now rests on the GA pole and the X-loop line.
+     - ``tests/test_ccii_loop.py``: the table model's crossover and margin against a
+       schematic run.
+   * - 38
+     - n reads 3.8 to 3.9 on the schematic, not 2.6, and with MP as large as M5 a larger tail
+       leaves n unchanged; 60 µV needs gm1 near 3.2 mS at slow_hot's gm/ID of 16.9.
+     - minor
+     - Corrected in the plan.
+     - ``ccii_noise.x_loop_uv`` at three corners.
+   * - 39
+     - The admittance at GA is 127 to 162 µS against gm5 of 73 to 105 µS, so A1 is 5 to 6 and
+       G_m about 1 mS at tt, not 10 and 1.7 mS.
+     - minor
+     - The plan's G_m uses g_GA; ``kelcap.ccii`` and the sizer carry every device's output
+       conductance at GA.
+     - ``tests/test_ccii_loop.py`` (model against the schematic loop).
+   * - 40
+     - The supply of one cell is 99.8 µA at tt and 115 µA at ff_hot_low with the 80 µA tail,
+       and one-sided traffic raises it by about 20 %; the 100 µA was not a row of the
+       specification.
+     - minor
+     - ``ccii_supply`` is a stretch row of the CCII alone, read at rest at the three corners;
+       the sizer sets the tail against the integrator's supply row.
+     - ``ccii_transfer.idd_ua``; ``unbuilt:bench:supply``.
+   * - 41
+     - X alone carries about 0.1 pF, not 0.2 to 0.3 pF, and a grounded capacitor on X leaves
+       the charge gain unchanged; about 1 pF on X gives 38 to 49°.
+     - minor
+     - Corrected in the plan.
+     - ``ccii_loop.open_pct``.
+   * - 42
+     - The attempts' small-transfer errors did not reproduce on the reviewer's bench (−0.007 %
+       against 0.004 to 0.04 %).
+     - minor
+     - The figures of the built cell come from ``benches/ccii_transfer.sp`` as committed.
+     - ``signoff run``.

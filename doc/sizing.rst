@@ -42,8 +42,10 @@ around them.
      - the cap_cmim unit of the array
 
 The CCII family holds the bias diode's finger count MB (so the current density of the NMOS
-mirror), the tail MT = 2·MB, and the lengths of the NMOS mirror and the PMOS mirror. Scaling the
-output devices at a fixed density keeps every VGS of the cell, because X carries no DC current
+mirror), the tail MT of 4, 6 or 8 times MB (40, 60 or 80 µA), and the lengths of the NMOS mirror
+and of the output PMOS (M5, MP and MPZ). M5 takes the eighth of half the tail that M4 leaves,
+and its finger count is chosen so that it runs at MN's current density. Scaling the output
+devices at a fixed density then keeps every VGS of the cell, because X carries no DC current
 and MP carries the current of MN. So one operating point per family and corner serves every
 output current and α0, and only the small-signal values scale.
 
@@ -160,11 +162,15 @@ The search
 
 The rows are those of ``signoff/integrator.limits.toml``, held at the budgets of the plan: noise
 130 µV, supply 260 µA, area 25000/1.05 µm² so that the model's 5 % against the drawn layout
-still fits, and the other rows at their limits. For a family, a first pass minimises the
+still fits, and the other rows at their limits. Two rows of the design stand beside them. The X
+loop's phase margin must be 60° or more with the design's Cin on X through the phase 1 path,
+from the CCII's nodal network with the loop broken at M2's gate (``kelcap.sizing.circuit``).
+The settling model is a two-pole one from RX and CX, which cannot see that margin. One CCII
+with its bias may draw 100 µA. For a family, a first pass minimises the
 squared shortfall of the rows with L-BFGS-B, and SLSQP then minimises area with the rows as
-constraints at every corner. The families are searched one step at a time from the first cut,
-over MB of 4, 8, 12 and 16 fingers and the two lengths of each mirror, for at most three moves.
-Among equal areas the lower supply current wins.
+constraints at every corner. The families are searched one step at a time from the second cut,
+over MB of 4, 8, 12 and 16 fingers, the three tails and the two lengths of each mirror, for at
+most three moves. Among equal areas, or equal noise, the lower supply current wins.
 
 The best point is then rounded: even fingers for the output devices, their copies and the path
 switches, a whole number of Cin units (at least four) and Cint as whole units plus one
@@ -173,54 +179,43 @@ gives the least array. The rounded cell is characterised again at its own finger
 steps of Cin, switch, buffer and window restore any row that rounding lost.
 
 If the rounded design misses any row, the sizer says so and writes two designs. The noise
-design is the one of least noise that holds the settling and supply rows with any area. The
-area design is the one of least noise that holds the area, settling and supply rows. The gain
+design is the one of least noise that holds the settling, loop margin and CCII supply rows with
+any area. The area design is the one of least noise that holds the area row besides. The
+integrator's supply row is not held there. With the buffer's placeholder of up to 100 µA a
+half, no X loop that settles in the window with its margin fits under it, so the row stands
+open until the buffer is drawn (``doc/ccii.rst``, "The second cut's X loop"). The gain
 and coefficient rows rest on the CCII's RZ, CZ and copy error, which the targets give. The cells
 build the design named by ``status.built``, the noise design when no design meets every row.
 
-What the first cut allows
--------------------------
+What the second cut allows
+--------------------------
 
-With the first cut's CCII no design meets every row. The tables below are those that
+With the second cut's CCII no design meets every row. The tables below are those that
 ``make size`` wrote at the commit that holds this text (also ``doc/sizing/tables.rst``). A run
-took 251 s on this machine pinned to two cores with two workers (``README.md``).
+took 386 s on this machine with two workers, pinned to four cores.
 
-The noise row is out of reach by a wide margin. Holding settling and supply, the least noise
-is 350 µV at slow_hot counted once (514 µV with the X path windowed), with Cin of 2.41 pF, α0
-of 1 and 5 µA in the output and Z devices. Before the X path was counted once, the sizer's
-least noise was 513 µV at α0 of 0.75. The split by part shows where the noise is: the X loop's
-white noise is 269 µV and the output devices' 197 µV at slow_hot, against lines of 60 µV and
-80 µV. More Cin buys little, because the X loop's part behaves like an amplifier's kT/C at
-about 0.9 pF and does not fall with Cin (review finding 17). The trade-off table shows no design at 300 µV or below that holds settling
-and supply.
+The noise design (MB 16, tail 80 µA, L 0.5/0.3 µm) reads 345 µV at slow_hot counted once, with
+Cin of 1.78 pF, α0 of 1 and 6.25 µA in the output and Z devices. The split by part shows the
+output and Z devices at 281 µV and the X loop's white noise at 178 µV, against lines of 80 µV
+and 60 µV. The first cut's noise design read about the same, 350 µV at 2.41 pF, but only
+because its settling model could not see the X loop's ringing: that cell's transfer error was
+3.2 to 10.1 % after extraction. The second cut's loop has one dominant pole at Cin, so the
+two-pole settling model now describes it, and the margin row keeps the sizer away from the
+light loads where it rings.
 
-The gain row is out of reach too. RZ is 0.2 to 0.3 MΩ, and the Z node with its switches holds
-about 16 fF, which alone takes two thirds of the 0.25 % leak that 40 dB allows at
-Cint = 9.7 pF. The coefficient row misses by the copy error of the shared-gate Z mirrors (up to
-2.8 % over the Z range at the noise design's lengths).
+The integrator's supply row is far off in both designs, 470 µA in the noise design, because
+each CCII draws about 100 µA and the placeholder buffers take their 100 µA bound. Holding that
+row, the sizer's earlier runs found no design that also settles with 60° of margin. The gain
+and coefficient rows miss as before, by RZ and by the copy error, which the Z-port cut must
+win.
 
-The area row costs little noise. With the compact placement a CCII takes 650.7 µm², and the
-noise design takes 35,700 µm² by the model, most of it the array that holds 2.41 pF for Cin
-and 9.66 pF for Cint in each half. The area design, the least noise within 22,940 µm², reads
-496 µV at slow_hot with Cin of 1.68 pF and α0 of 0.67. So the noise and gain rows, which the
-CCII's second cut must win, are what keeps the block from its specification.
+The area design, the least noise within 23,810 µm², reads 421 µV at slow_hot with Cin of 1.34 pF
+and α0 of 0.67, and it meets the margin and CCII supply rows. The noise design misses both after
+rounding, by 1.1° at fast_cold and 2.5 µA. The trade-off table is again the continuous optimum
+of one family only.
 
-The trade-off table is the continuous optimum of the noise design's family, started from that
-family's least-noise point. Its 400 µV to 800 µV targets all stop at that point (38,789 µm²
-and 344 µV before rounding), although the area search holds 428 µV in 23,792 µm² in another
-family (MB 8, L 0.5/0.3 µm). SLSQP does not leave the least-noise point when the noise target
-is slack, and the table re-solves one family, so it overstates the area of the slack targets.
-
-The drawn cell at the noise design's sizes shows what the models leave out. After extraction
-``signoff run`` reads a transfer error of 3.2 to 10.1 % at 19.5 ns on ``ccii_transfer`` and 46
-to 78 % overshoot on ``ccii_loop``, and the schematic already reads 4.4 % at tt. The settling
-model is a small-signal two-pole one and knows nothing of the X loop's margin or of slewing, so
-at the sizer's low output currents it is far too hopeful (``signoff/pending``). The cell's area,
-on the other hand, is 650.7 µm² both in the model and as ``ccii.area_um2``.
-
-The targets are what the CCII's second cut must reach at the noise design's point: CCII noise
-of at most 111 µV counted once where it has 343 µV, RZ above 2.6 MΩ or much less capacitance on
-Z, and a copy error under 1 %, with RX no higher than now. ``python3 -m kelcap.sizing`` prints
-them at every run.
+The targets are what the Z-port cut must reach at the noise design's point: CCII noise of at
+most 104 µV counted once where it has 336 µV, CZ under 17.7 fF, and a copy error under 1 %,
+with RX no higher than now. ``python3 -m kelcap.sizing`` prints them at every run.
 
 .. include:: sizing/tables.rst

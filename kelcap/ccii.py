@@ -30,12 +30,9 @@ def class_a_matrix(gmn, gdsn, gmp, gdsp, gby1, gby2, gbx, gbz):
 VCM = 0.6
 BIAS = 10e-6
 RAILS = ("VDD", "VSS")
-# MZ's source sits on X, at the 0.6 V top of the tables' VSB axis, and an op
-# solve or a bias density that puts X a few millivolts higher would leave the
-# tables. MZ is a triode resistor with no DC current, so it reads the top.
-MZ_VSB = gmid.VSB[-1]
 # op starts: IBIAS, X less Y, D2, TAIL less Y, VR
-STARTS = ((0.4, 0.0, 0.7, -0.3, 0.63), (0.33, 0.0, 0.7, -0.25, 0.55), (0.45, 0.0, 0.65, -0.35, 0.7))
+STARTS = ((0.4, 0.0, 0.7, -0.3, 0.63), (0.33, 0.0, 0.7, -0.25, 0.55), (0.45, 0.0, 0.65, -0.35, 0.7),
+          (0.43, 0.0, 0.63, -0.4, 0.78), (0.21, 0.0, 0.64, -0.22, 0.29))
 
 
 class PortError(ValueError):
@@ -65,8 +62,10 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
 
     The unknown nodes are IBIAS, X, D2, TAIL and VR. They are solved from the
     currents that must balance: MB carries the bias and the feed of the hold
-    branch, M3 the current of M2, M4 that of M1, MT both, and MRB that of MS.
-    GA follows from MP, which carries the current of MN because X carries none.
+    branch, M3 the current of M2, M4 and M5 together that of M1, MT both, and
+    MRB that of MS. GA follows from MP,
+    which carries the current of MN because X carries none. The hold chain
+    carries no current, so GN and HM sit on IBIAS.
     """
     vdd = kitmod.corner(corner_name).vdd
     tables = {}
@@ -97,22 +96,23 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
             "MN": (ibias, x, 0.0), "MNZ": (ibias, z, 0.0),
             "M1": (y - tail, ga - tail, tail), "M2": (x - tail, d2 - tail, tail),
             "M3": (vdd - d2, vdd - d2, 0.0), "M4": (vdd - d2, vdd - ga, 0.0),
+            "M5": (vdd - ga, vdd - ga, 0.0),
             "MP": (vdd - ga, vdd - x, 0.0), "MPZ": (vdd - ga, vdd - z, 0.0),
             "MS": (vdd - d2, vdd - vr, 0.0), "MRB": (vr - ibias, vr - ibias, ibias),
-            "MR": (vr - ibias, 0.0, ibias), "MZ": (vdd - x, 0.0, min(x, MZ_VSB)),
+            "MR": (vr - ibias, 0.0, ibias), "MRP": (ibias, 0.0, 0.0),
         }
 
     def balance(unknowns):
         _, bias_points = levels(unknowns)
         amps = {name: current(name, *bias_points[name])
-                for name in ("MB", "MT", "M1", "M2", "M3", "M4", "MS", "MRB")}
-        pairs = [("MB", bias + amps["MS"]), ("M3", amps["M2"]), ("M4", amps["M1"]),
+                for name in ("MB", "MT", "M1", "M2", "M3", "M4", "M5", "MS", "MRB")}
+        pairs = [("MB", bias + amps["MS"]), ("M3", amps["M2"]), ("M4", amps["M1"] - amps["M5"]),
                  ("MT", amps["M1"] + amps["M2"]), ("MRB", amps["MS"])]
         return [np.log(amps[name] / wanted) if name != "MB" else np.log(wanted / amps[name])
                 for name, wanted in pairs]
 
-    # The first start suits the first cut. Cells with another bias density
-    # may need the others, which sit lower on the bias diode and the hold branch.
+    # The first starts suit the cuts at tt. The last two sit near the second
+    # cut's op at ss, -40 C and at ff, 125 C, 1.08 V, where the others miss.
     failure = None
     for start in STARTS:
         start = np.array(start) + np.array([0.0, y, 0.0, y, 0.0])
@@ -128,8 +128,8 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
 
     ga, bias_points = levels(solution)
     ibias, x, d2, tail, vr = (float(value) for value in solution)
-    nodes = {"VDD": vdd, "VSS": 0.0, "Y": y, "Z": z, "X": x, "IBIAS": ibias, "GN": ibias,
-             "GA": float(ga), "D2": d2, "TAIL": tail, "VR": vr, "XM": x}
+    nodes = {"VDD": vdd, "VSS": 0.0, "Y": y, "Z": z, "X": x, "IBIAS": ibias, "GN": ibias, "HM": ibias,
+             "GA": float(ga), "D2": d2, "TAIL": tail, "VR": vr}
     devices = {}
     for group in cell.groups:
         for mos in group.devices:
@@ -356,3 +356,76 @@ def buffer_gain(cell, corner_name, folder=gmid.DATA):
     dc_v, _ = copy(cell, devices, "beta", 0.0, corner.cap)
     _, low_i = copy(cell, devices, "beta", LOW, corner.cap)
     return float(dc_v["X"].real), float(low_i["Y"].imag / omega(LOW))
+
+
+# the X loop broken at the gate of M2
+
+PLATE = "PLATE"
+BREAK = "XG"
+LOOP_LOW = 1e3
+LOOP_HIGH = 5e9
+LOOP_POINTS = 301
+
+
+@dataclass(frozen=True)
+class Margin:
+    crossover: float
+    phase_margin: float
+    dc_gain: float
+
+
+def loop_network(cell, devices, frequency, cap_corner, cin=None, r_series=None):
+    """The cell with M2 driven from XG while its capacitances stay on X, and the X load."""
+    names = {net for device in devices.values() for net in (device.drain, device.gate, device.source, device.bulk)}
+    names |= {net for cap in cell.caps for net in (cap.plus, cap.minus)} | {BREAK, PLATE}
+    net = Network(sorted(names), omega(frequency))
+    for name, device in devices.items():
+        if name != "M2":
+            net.mos(device)
+            continue
+        d, g, s, b = device.drain, device.gate, device.source, device.bulk
+        net.transconductance(d, s, BREAK, s, device["GM"])
+        net.transconductance(d, s, b, s, device["GMB"])
+        net.admittance(d, s, device["GDS"])
+        net.capacitor(g, d, device["CGD"])
+        net.capacitor(g, b, device["CGB"])
+        net.capacitor(g, s, device["CGG"] - device["CGD"] - device["CGB"])
+        net.capacitor(d, b, device["CDD"] - device["CGD"])
+    for cap in cell.caps:
+        net.capacitor(cap.plus, cap.minus, cap_cmim(cap.w, cap.l, cap_corner))
+    if cin is None:
+        net.admittance(PLATE, "VSS", 1.0)
+    else:
+        net.admittance("X", PLATE, 1 / r_series)
+        net.capacitor(PLATE, "VSS", cin)
+    return net
+
+
+def loop_gain(cell, corner_name, frequencies, cin=None, r_series=None, folder=gmid.DATA):
+    """Return ratio of the X loop, -v(X)/v(XG), with Y and Z held and X open or on r_series and cin."""
+    if cin is not None and (cin <= 0 or r_series is None or r_series <= 0):
+        raise PortError("the X load needs a positive cin and r_series")
+    corner = kitmod.corner(corner_name)
+    _, devices = operating_point(cell, corner_name, folder=folder)
+    gains = []
+    for frequency in frequencies:
+        net = loop_network(cell, devices, frequency, corner.cap, cin, r_series)
+        voltages, _ = net.solve({"Y": 0.0, "Z": 0.0, BREAK: 1.0})
+        gains.append(-voltages["X"])
+    return np.array(gains)
+
+
+def margin(frequencies, gains):
+    """Crossover, phase margin in degrees and low-frequency gain of a return ratio."""
+    magnitude = np.abs(gains)
+    if magnitude[0] <= 1:
+        raise PortError(f"the loop gain starts at {magnitude[0]:.3g}, below one")
+    crossover = first_fall(frequencies, magnitude, 1.0)
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    at = np.interp(np.log10(crossover), np.log10(frequencies), phase)
+    return Margin(crossover, 180.0 + at, float(magnitude[0]))
+
+
+def loop_margin(cell, corner_name, cin=None, r_series=None, folder=gmid.DATA):
+    frequencies = np.logspace(np.log10(LOOP_LOW), np.log10(LOOP_HIGH), LOOP_POINTS)
+    return margin(frequencies, loop_gain(cell, corner_name, frequencies, cin, r_series, folder))

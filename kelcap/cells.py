@@ -92,28 +92,31 @@ class Cell:
         raise KeyError(name)
 
 
-# Sizes of the first cut, where the sizer starts: length and fingers of each row, side of each cap.
-FIRST_CUT = {
-    "mirror_n": {"length": 0.5, "fingers": {"MB": 4, "MT": 8, "MN": 8, "MNZ": 8}},
-    "pair": {"length": 0.5, "fingers": {"M1": 8, "M2": 8}},
-    "mirror_p": {"length": 0.3, "fingers": {"M3": 4, "M4": 4, "MP": 8, "MPZ": 8}},
-    "hold": {"length": 2.0, "fingers": {"MRB": 8, "MR": 2}},
+# Sizes of the second cut, where the sizer starts: length and fingers of each row, side of each cap.
+# The first cut (doc/ccii.rst) had a Miller network, CM and MZ, from X to GA and one PMOS row.
+SECOND_CUT = {
+    "mirror_n": {"length": 0.5, "fingers": {"MB": 12, "MT": 96, "MN": 6, "MNZ": 6}},
+    "pair": {"length": 0.5, "fingers": {"M1": 24, "M2": 24}},
+    "load_p": {"length": 0.5, "fingers": {"M3": 16, "M4": 14}},
+    "mirror_p": {"length": 0.5, "fingers": {"M5": 6, "MP": 6, "MPZ": 6}},
+    "hold": {"length": 2.0, "fingers": {"MRB": 8}},
+    "chain": {"length": 2.0, "fingers": {"MR": 8}},
+    "hold_p": {"length": 2.0, "fingers": {"MRP": 2}},
     "feed": {"length": 8.0, "fingers": {"MS": 2}},
-    "null": {"length": 0.7, "fingers": {"MZ": 2}},
-    "caps": {"CC": [10.0, 10.0], "CM": [11.0, 11.0]},
+    "caps": {"CC": [12.0, 12.0]},
 }
 
 
 def ccii(sizes=None):
-    """Class-AB CCII with an amplifier-held X port and a quasi-floating NMOS gate.
+    """Class-AB CCII with a load-compensated X loop and a quasi-floating NMOS gate.
 
-    The NMOS pair M1 and M2 compares Y with X and drives the PMOS gate GA.
-    MP and MN push and pull X. The gate GN of MN follows GA through Cc, and its
-    DC level comes from the bias diode MB through the high-ohmic device MR, so MN
-    carries a mirrored quiescent current while the pair sets MP to match it.
-    MPZ and MNZ copy MP and MN to Z. CM, in series with the triode device MZ,
-    splits the poles at GA and X, so the X loop settles with a picofarad of
-    input capacitor on X.
+    The NMOS pair M1 and M2 compares Y with X. M4 mirrors only part of M3's
+    current, and the rest of M1's current flows through the PMOS diode M5 on
+    GA, which MP and MPZ mirror. GA is therefore a low-impedance node and Cin on
+    X sets the loop's dominant pole. The gate GN of MN follows GA through CC,
+    and its DC level comes from the bias diode MB through MR and MRP in series,
+    which saturate for current in either direction. MPZ and MNZ copy MP and
+    MN to Z.
 
     The sizes come from the sizer's design file unless they are given.
     """
@@ -132,33 +135,35 @@ def ccii(sizes=None):
         mirror_n = row("mirror_n", kit.NMOS, 0.5, "VSS", {
             "MB": ("IBIAS", "IBIAS"), "MT": ("TAIL", "IBIAS"), "MN": ("X", "GN"), "MNZ": ("Z", "GN")})
         pair = row("pair", kit.NMOS, 2.0, "TAIL", {"M1": ("GA", "Y"), "M2": ("D2", "X")})
+        load_p = row("load_p", kit.PMOS, 1.0, "VDD", {"M3": ("D2", "D2"), "M4": ("GA", "D2")})
         mirror_p = row("mirror_p", kit.PMOS, 1.0, "VDD", {
-            "M3": ("D2", "D2"), "M4": ("GA", "D2"), "MP": ("X", "GA"), "MPZ": ("Z", "GA")})
-        # MR holds the DC level of GN. Its gate comes from the diode MRB, fed a
-        # small current by MS, so MR conducts at a few hundred nanoamps of
-        # inversion charge and its resistance tracks across corners. A cut-off
-        # device would let the gate leakage of MN pull GN away from IBIAS.
-        hold = row("hold", kit.NMOS, 0.3, "IBIAS", {"MRB": ("VR", "VR"), "MR": ("GN", "VR")})
-        # MZ is a triode resistor in series with CM. Its zero cancels the output
-        # pole at X, which otherwise leaves the X loop ringing at about 90 MHz.
-        null = row("null", kit.NMOS, 0.5, "X", {"MZ": ("XM", "VDD")}, matched=False)
+            "M5": ("GA", "GA"), "MP": ("X", "GA"), "MPZ": ("Z", "GA")})
+        # MR and MRP in series hold GN at the bias diode's level. Current out of
+        # GN saturates in MR and current into GN in MRP, so a transfer that
+        # swings GN far below IBIAS moves its level by a millivolt or so.
+        hold = row("hold", kit.NMOS, 0.3, "IBIAS", {"MRB": ("VR", "VR")})
+        chain = row("chain", kit.NMOS, 0.3, "HM", {"MR": ("GN", "VR")})
+        # MRP's gate sits on VSS, so it conducts at the bias diode's VGS, a few
+        # tens of nanoamps at most; its well is IBIAS to keep it off the body effect
+        hold_p = row("hold_p", kit.PMOS, 0.3, "IBIAS", {"MRP": ("HM", "VSS")}, matched=False, well="IBIAS")
         feed = row("feed", kit.PMOS, 0.3, "VDD", {"MS": ("VR", "D2")}, matched=False)
         caps = tuple(Cap(name, plus, minus, *(float(side) for side in sizes["caps"][name]))
-                     for name, plus, minus in (("CC", "GN", "GA"), ("CM", "XM", "GA")))
+                     for name, plus, minus in (("CC", "GN", "GA"),))
     except (KeyError, TypeError, ValueError) as error:
         raise CellError(f"ccii sizes are incomplete or garbled: {error!r}") from None
     # PMOS well on top, the substrate rows below; X, GA and GN run between the two middle tiers
     floorplan = (
+        (Compartment(("MRP",)),),
         (Compartment(("MS",)),),
-        (Compartment(("MP", "MPZ"), centroid=True), Compartment(("M3", "M4"))),
+        (Compartment(("MP", "MPZ"), centroid=True), Compartment(("M5", "M3", "M4"))),
         (Compartment(("M1", "M2"), centroid=True), Compartment(("MN", "MNZ"), centroid=True)),
         (Compartment(("MB", "MT")),),
-        (Compartment(("MRB", "MR", "MZ")),),
+        (Compartment(("MRB", "MR")),),
     )
     return Cell(
         "ccii",
         ports=("X", "Y", "Z", "IBIAS", "VDD", "VSS"),
-        groups=(mirror_n, pair, mirror_p, hold, feed, null),
+        groups=(mirror_n, pair, load_p, mirror_p, hold, chain, hold_p, feed),
         caps=caps,
         floorplan=floorplan,
     )

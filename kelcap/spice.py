@@ -6,6 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]#@:()]*)\s*=\s*({NUMBER})\s*$")
@@ -84,3 +86,39 @@ def figures(text, names=None):
         if missing:
             raise SpiceError(f"ngspice output lacks {', '.join(missing)}")
     return found
+
+
+def read_raw(path):
+    """Names and values [point, variable] of a real binary rawfile that ngspice's write made."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise SpiceError(f"{path}: no binary section")
+    header = data[:at].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            words = line.split()
+            if len(words) >= 2 and words[0].isdigit():
+                names.append(words[1])
+            continue
+        key, _, text = line.partition(":")
+        fields[key.strip()] = text.strip()
+        listing = key.strip() == "Variables"
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: no variable or point count in the header") from None
+    if fields.get("Flags") != "real" or len(names) != count:
+        raise SpiceError(f"{path}: expected {count} real variables, the header lists {len(names)} "
+                         f"with flags {fields.get('Flags')!r}")
+    body = data[at + len(marker):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)

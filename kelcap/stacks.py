@@ -169,8 +169,8 @@ def worst(rows):
 # stack descriptions
 
 def roles(cell=None):
-    """Finger width, length and current per finger of each role, from the first cut unless a cell is given."""
-    cell = cell or cells.ccii(cells.FIRST_CUT)
+    """Finger width, length and current per finger of each role, from the second cut unless a cell is given."""
+    cell = cell or cells.ccii(cells.SECOND_CUT)
     currents = quiescent(cell)
     table = {}
     for (role, kind), name in ROLE_DEVICES.items():
@@ -186,9 +186,10 @@ def quiescent(cell):
 
     tail = BIAS * fingers("MT") / fingers("MB")
     output = BIAS * fingers("MN") / fingers("MB")
+    mirrored = tail / 2 * fingers("M4") / fingers("M3")
     return {
         "MB": BIAS, "MT": tail, "M1": tail / 2, "M2": tail / 2,
-        "M3": tail / 2, "M4": tail / 2,
+        "M3": tail / 2, "M4": mirrored, "M5": tail / 2 - mirrored,
         "MN": output, "MNZ": output * fingers("MNZ") / fingers("MN"),
         "MP": output, "MPZ": output * fingers("MPZ") / fingers("MP"),
     }
@@ -247,7 +248,7 @@ def parse_device(entry, where, cell, role_table):
 
 def parse_stack(entry, cell=None, role_table=None):
     """One stack from its table form (a dict, as written in the candidates or a TOML file)."""
-    cell = cell or cells.ccii(cells.FIRST_CUT)
+    cell = cell or cells.ccii(cells.SECOND_CUT)
     role_table = role_table or roles(cell)
     if not isinstance(entry, dict) or "name" not in entry:
         raise HeadroomError(f"a stack needs a name: {entry!r}")
@@ -312,19 +313,21 @@ def load_stacks(path, cell=None):
 
 
 def pair_stack(node, need):
-    # The mirror load runs as two diodes to place GA at its balanced level.
+    # GA sits at the diode M5's drop; M4, a mirror output beside it, is a source of
+    # its current. GA and D2 then sit at different levels, so the pair splits the
+    # tail unevenly by a few percent, and M1, M2 and M5 are not held to their share.
     return {
         "name": "pair", "node": node, "need": need,
         "devices": [
             {"name": "MT", "cell": "MT", "pins": "T T VSS", "current": "quiescent"},
-            {"name": "M1", "cell": "M1", "pins": f"GA {node} TAIL", "current": "quiescent"},
-            {"name": "M2", "cell": "M2", "pins": f"D2 {node} TAIL", "current": "quiescent"},
-            {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD", "current": "quiescent"},
-            {"name": "M4", "cell": "M4", "pins": "GA GA VDD", "current": "quiescent"},
+            {"name": "M1", "cell": "M1", "pins": f"GA {node} TAIL"},
+            {"name": "M2", "cell": "M2", "pins": f"D2 {node} TAIL"},
+            {"name": "M3", "cell": "M3", "pins": "D2 D2 VDD"},
+            {"name": "M5", "cell": "M5", "pins": "GA GA VDD"},
         ],
-        "sources": [["TAIL", "T", "tail"]],
+        "sources": [["TAIL", "T", "tail"], ["VDD", "GA", "mirrored"]],
         "floor": ["MT vdsat", "M1 vgs"],
-        "ceiling": ["M4 vgs", "M1 vdsat", "-M1 vgs"],
+        "ceiling": ["M5 vgs", "M1 vdsat", "-M1 vgs"],
     }
 
 
@@ -469,10 +472,10 @@ def resolve_currents(entry, currents):
 
 def candidates(cell=None, names=None):
     """Candidates built for a cell, every one or those named."""
-    cell = cell or cells.ccii(cells.FIRST_CUT)
+    cell = cell or cells.ccii(cells.SECOND_CUT)
     role_table = roles(cell)
     drawn = quiescent(cell)
-    currents = {"bias": BIAS, "tail": drawn["MT"], "side": drawn["M1"], "output": drawn["MN"]}
+    currents = {"bias": BIAS, "tail": drawn["MT"], "side": drawn["M1"], "output": drawn["MN"], "mirrored": drawn["M4"]}
     built = []
     for name, title, tables in candidate_tables():
         if names is not None and name not in names:

@@ -10,10 +10,12 @@ from benchrun import run_on_stand_in, run_post
 BOLTZMANN = 1.380649e-23
 
 
-# loop bench: X on the capacitor of a series RLC, so every load adds damping
+# loop bench: X on the capacitor of a series RLC, so every load adds damping;
+# the largest load is the design's Cin, set here to 2 pF through a path of a milliohm
 RING_L = 300e-9
 RING_C = 2e-12
-LOADS = {"open_pct": 0.0, "load_1p_pct": 1e-12, "load_2p_pct": 2e-12}
+CIN = 2e-12
+LOADS = {"open_pct": 0.0, "load_1p_pct": 1e-12, "load_cin_pct": CIN}
 
 
 def overshoot_pct(zeta):
@@ -23,7 +25,8 @@ def overshoot_pct(zeta):
 @pytest.mark.parametrize("zeta_open", [0.61, 0.575])
 def test_loop_overshoot_of_second_order_stand_in(zeta_open, tmp_path):
     ring_r = 2 * zeta_open * math.sqrt(RING_L / RING_C)
-    params = {"ring_r": ring_r, "ring_l": RING_L, "ring_c": RING_C}
+    params = {"ring_r": ring_r, "ring_l": RING_L, "ring_c": RING_C,
+              "cin": CIN, "rs": 1e-3, "rs_tc1": 0, "rs_tc2": 0}
     text, _ = run_on_stand_in("ccii_loop.sp", "ccii_second_order.spice", params, tmp_path)
     figures = spice.figures(text, [*LOADS, "overshoot_pct"])
 
@@ -34,6 +37,19 @@ def test_loop_overshoot_of_second_order_stand_in(zeta_open, tmp_path):
 
     # the two cases straddle the 10 % limit
     assert (figures["overshoot_pct"] <= 10) == (zeta_open > 0.6)
+
+
+def test_loop_overshoot_is_read_against_the_step(tmp_path):
+    # X follows half of the 5 mV step, so each overshoot reads half of the stand-in's own
+    zeta_open = 0.3
+    ring_r = 2 * zeta_open * math.sqrt(RING_L / RING_C)
+    params = {"ring_r": ring_r, "ring_l": RING_L, "ring_c": RING_C, "gain": 0.5,
+              "cin": CIN, "rs": 1e-3, "rs_tc1": 0, "rs_tc2": 0}
+    text, _ = run_on_stand_in("ccii_loop.sp", "ccii_second_order.spice", params, tmp_path)
+    figures = spice.figures(text, [*LOADS, "overshoot_pct"])
+    for name, load in LOADS.items():
+        zeta = ring_r / 2 * math.sqrt((RING_C + load) / RING_L)
+        assert figures[name] == pytest.approx(overshoot_pct(zeta) / 2, abs=0.5)
 
 
 # noise bench: a stand-in with known white and 1/f noise at Y and white noise into Z
@@ -95,6 +111,10 @@ def test_noise_figures_against_the_plain_formulas(scale, tmp_path):
         assert (figures[name] > line) == (scale > 1), name
     parts = ("switch_uv", "x_white_uv", "flicker_uv", "output_uv")
     assert figures["once_uv"] == pytest.approx(math.sqrt(sum(figures[name] ** 2 for name in parts)), rel=1e-3)
+    # the X loop's part and the cell's part without the phase 1 path, against the hand figures
+    x_loop = math.hypot(expected["x_white_uv"], expected["flicker_uv"])
+    assert figures["x_loop_uv"] == pytest.approx(x_loop, rel=0.02)
+    assert figures["ccii_uv"] == pytest.approx(math.hypot(x_loop, expected["output_uv"]), rel=0.02)
     assert figures["alpha_cin"] == pytest.approx(COPY, rel=1e-3)
 
 
@@ -150,3 +170,26 @@ def test_missing_or_garbled_noise_output_fails(damage, written, tmp_path):
         folder = tmp_path / "nothing"
     with pytest.raises(spice.SpiceError):
         run_post("ccii_noise.py", folder)
+
+
+@pytest.mark.parametrize("damage", ["no_raw", "cut_raw", "no_netlist"])
+def test_missing_device_sweep_fails(damage, written, tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(written, folder)
+    raw = folder / "ccii_noise_devices_high.raw"
+    if damage == "no_raw":
+        raw.unlink()
+    elif damage == "cut_raw":
+        raw.write_bytes(raw.read_bytes()[:-8])
+    else:
+        (folder / "deck.sp").unlink()
+    with pytest.raises(spice.SpiceError):
+        run_post("ccii_noise.py", folder)
+
+
+def test_stand_in_shares_hold_no_transistor(written):
+    figures = run_post("ccii_noise.py", written)
+    found = {group: figures[f"share_{group}_pct"] for group in ("pair", "mirror", "output", "z", "switches", "rest")}
+    assert sum(found.values()) == pytest.approx(100, abs=1e-6)
+    assert found["pair"] == found["mirror"] == found["output"] == found["z"] == 0
+    assert 0 < found["switches"] < 100

@@ -27,8 +27,8 @@ def operating_point(corner_name):
 
 # Phase 2 resets X to VCM with Cin's plate on VCM, so no phase takes this offset
 # out: each transfer leaves Cin times it behind, an input offset of the same size.
-X_OFFSET = ("X sits 6.2 mV above Y at slow_hot on the sized cell, past the 5 mV allowed here, and stays in every "
-            "transfer as a 6.2 mV input offset per half (open:test:ccii_x_offset)")
+X_OFFSET = ("X sits 7.2 mV above Y at slow_hot on the built cell (4.0 mV at tt), past the 5 mV allowed here, and "
+            "stays in every transfer as a 7.2 mV input offset per half (open:test:ccii_x_offset)")
 
 
 @pytest.mark.parametrize("corner_name", [

@@ -32,13 +32,9 @@ FROM_ONE = {"beta0": 0.1, "alpha0": 0.05}
 CX_TOLERANCE = 0.2
 
 
-F_BETA = ("the sized cell's beta bandwidth reads 16 % low from the tables (198 against 237 MHz at tt), "
-          "where the X loop's peaking shapes it (open:test:ccii_f_beta_model)")
-
-
 CZ_DUMMIES = ("the two-dimensional copy pairs end each row with a dummy on the Z drain, four in all, which the "
               "table model leaves out: 5.5 against 6.8 fF at tt (open:test:ccii_cz_dummies)")
-MISSES = {"f_beta_mhz": F_BETA, "cz_ff": CZ_DUMMIES}
+MISSES = {"cz_ff": CZ_DUMMIES}
 
 
 @pytest.mark.parametrize("name", [

@@ -16,9 +16,9 @@ MARGIN = 1e-3
 
 CELL = cells.ccii()
 DEVICES = [mos.name for group in CELL.groups for mos in group.devices]
-# MR and MZ sit at a few microvolts of VDS, where the drain current and
+# MR and MRP sit at a few microvolts of VDS, where the drain current and
 # everything that follows it are numerical noise
-ZERO_VDS = ("MR", "MZ")
+ZERO_VDS = ("MR", "MRP")
 DRAIN_TERMS = ("ID", "GM", "GMB", "SFL")
 MISSES = {
     ("MR", "CDD"): "MR sits on the VDS = 0 plane with VGS and VSB between grid points, "
@@ -102,13 +102,7 @@ def compared(name):
             if not (low and quantity in DRAIN_TERMS) and (name, quantity) not in MISSES]
 
 
-MZ_VSB = ("MZ's source sits on X, 3.9 mV above the tables' 0.6 V VSB axis on the sized cell at tt, "
-          "so it has no look-up; kelcap.ccii reads it at the axis top (open:test:gmid_mz_vsb)")
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=gmid.GmidError, reason=MZ_VSB))
-    if name == "MZ" else name for name in DEVICES])
+@pytest.mark.parametrize("name", DEVICES)
 def test_point_matches_op(name, ccii_op):
     group, mos, values, table = device_case(name, ccii_op)
     point = table.point(group.length, values["vgs"], values["vds"], values["vsb"]).scaled(mos.fingers)

@@ -75,28 +75,34 @@ def test_translinear_input_sum_matches_direct_op():
 def test_pair_sum_matches_direct_op():
     stack = headroom.candidate("ccii_amplifier").stack("pair")
     row = headroom.check(stack, "tt", candidate_name="ccii_amplifier")
-    tail, m1, m4 = (stack.device(name) for name in ("MT", "M1", "M4"))
+    tail, m1, m2, m3, m5 = (stack.device(name) for name in ("MT", "M1", "M2", "M3", "M5"))
+    mirrored = next(amps for start, end, amps in stack.sources if (start, end) == ("VDD", "GA"))
+
+    def half(label, y):
+        return [
+            f"vy{label} y{label} 0 {y}",
+            f"is{label} s{label} 0 {tail.current}",
+            mos_line(f"xm1{label}", f"ga{label} y{label} s{label}", m1),
+            mos_line(f"xm2{label}", f"d{label} y{label} s{label}", m2),
+            mos_line(f"xm3{label}", f"d{label} d{label} vdd", m3),
+            mos_line(f"xm5{label}", f"ga{label} ga{label} vdd", m5),
+            f"im{label} vdd ga{label} {mirrored}",
+        ]
 
     lines = [
         f"irt vdd rt {tail.current}",
         mos_line("xreft", "rt rt 0", tail),
         "vtl tl 0 0.3",
         mos_line("xmt", "tl rt 0", tail),
-        "vyl yl 0 0.44",
-        f"isl sl 0 {m1.current}",
-        mos_line("xm1l", "dl yl sl", m1),
-        mos_line("xm4l", "dl dl vdd", m4),
-        "vyh yh 0 0.76",
-        f"ish sh 0 {m1.current}",
-        mos_line("xm1h", "dh yh sh", m1),
-        mos_line("xm4h", "dh dh vdd", m4),
+        *half("l", 0.44),
+        *half("h", 0.76),
     ]
     values = direct_op(lines, {
-        "vsl": "v(sl)", "vsh": "v(sh)", "vdh": "v(dh)",
+        "vsl": "v(sl)", "vsh": "v(sh)", "vgh": "v(gah)",
         "mt_vdss": vdss("xmt", tail), "m1_vdss": vdss("xm1h", m1),
     })
     low = values["mt_vdss"] + 0.05 + (0.44 - values["vsl"])
-    high = 1.2 - ((1.2 - values["vdh"]) + values["m1_vdss"] + 0.05 - (0.76 - values["vsh"]))
+    high = 1.2 - ((1.2 - values["vgh"]) + values["m1_vdss"] + 0.05 - (0.76 - values["vsh"]))
     assert row.low == pytest.approx(low, abs=3e-3)
     assert row.high == pytest.approx(high, abs=3e-3)
     assert row.total == pytest.approx(1.2 - (high - low), abs=3e-3)

@@ -263,34 +263,36 @@ def test_thin_fingers_refused():
 
 
 def floorplan_without(floorplan, name):
-    return tuple(tuple(Compartment(tuple(device for device in compartment.devices if device != name),
-                                   compartment.centroid) for compartment in tier) for tier in floorplan)
+    tiers = (tuple(Compartment(tuple(device for device in compartment.devices if device != name),
+                               compartment.centroid) for compartment in tier) for tier in floorplan)
+    return tuple(tuple(compartment for compartment in tier if compartment.devices)
+                 for tier in tiers if any(compartment.devices for compartment in tier))
 
 
 def test_floorplan_missing_a_device_fails():
     cell = cells.ccii()
-    with pytest.raises(LayoutError, match=r"missing \['MZ'\]"):
-        plan(dataclasses.replace(cell, floorplan=floorplan_without(cell.floorplan, "MZ")))
+    with pytest.raises(LayoutError, match=r"missing \['MS'\]"):
+        plan(dataclasses.replace(cell, floorplan=floorplan_without(cell.floorplan, "MS")))
 
 
 def test_floorplan_placing_a_device_twice_fails():
     cell = cells.ccii()
-    twice = cell.floorplan + ((Compartment(("MZ",)),),)
-    with pytest.raises(LayoutError, match=r"extra \['MZ'\]"):
+    twice = cell.floorplan + ((Compartment(("MS",)),),)
+    with pytest.raises(LayoutError, match=r"extra \['MS'\]"):
         plan(dataclasses.replace(cell, floorplan=twice))
 
 
 def test_tier_mixing_kinds_fails():
     cell = cells.ccii()
-    mixed = floorplan_without(floorplan_without(cell.floorplan, "MS"), "MZ")[1:] + ((Compartment(("MS",)), Compartment(("MZ",))),)
+    mixed = floorplan_without(floorplan_without(cell.floorplan, "MS"), "MR") + ((Compartment(("MS",)), Compartment(("MR",))),)
     with pytest.raises(LayoutError, match="one kind"):
         plan(dataclasses.replace(cell, floorplan=mixed))
 
 
 def test_centroid_compartment_of_two_groups_fails():
     cell = cells.ccii()
-    floorplan = floorplan_without(floorplan_without(cell.floorplan, "MZ"), "MRB")
-    floorplan = floorplan[:-1] + ((Compartment(("MR",)),), (Compartment(("MRB", "MZ"), centroid=True),))
+    floorplan = floorplan_without(floorplan_without(cell.floorplan, "MR"), "MRB")
+    floorplan = floorplan + ((Compartment(("MRB", "MR"), centroid=True),),)
     with pytest.raises(LayoutError, match="one group"):
         plan(dataclasses.replace(cell, floorplan=floorplan))
 

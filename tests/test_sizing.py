@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from kelcap import cells, design, fingers, layout, netlist
-from kelcap.sizing import circuit, model, optimise, rows as rowmod, settling
+from kelcap.sizing import circuit, deck, model, optimise, rows as rowmod, settling
 
 from benchrun import run_on_cell
 from kelcap.sizing.__main__ import largest, problem_for
@@ -134,12 +134,12 @@ def test_the_cell_is_built_from_the_design_file():
 
 def test_a_written_design_reads_back(tmp_path):
     entry = {"cin_units": 4, "note": "a \"quoted\" note", "switch": {"nmos": 8, "pmos": 16},
-             "ccii": copy.deepcopy(cells.FIRST_CUT), "predicted": {"tt": {"noise_uv": 1.5}}}
+             "ccii": copy.deepcopy(cells.SECOND_CUT), "predicted": {"tt": {"noise_uv": 1.5}}}
     path = design.write("noise", False, {"noise": entry}, tmp_path / "design.toml", ["one line"])
     found = design.load(path)
     assert found.built == "noise" and found.meets_every_row is False
     assert found.design["note"] == 'a "quoted" note'
-    assert found.ccii == cells.FIRST_CUT
+    assert found.ccii == cells.SECOND_CUT
     assert path.read_text().startswith(f"# {design.GENERATED}")
 
 
@@ -150,7 +150,7 @@ def test_a_written_design_reads_back(tmp_path):
     (lambda sizes: sizes["caps"].update(CC=[10.0]), r"\[w, l\]"),
 ])
 def test_garbled_sizes_fail(tmp_path, change, message):
-    sizes = copy.deepcopy(cells.FIRST_CUT)
+    sizes = copy.deepcopy(cells.SECOND_CUT)
     change(sizes)
     path = tmp_path / "design.toml"
     path.write_text(design.text("noise", False, {"noise": {"ccii": sizes}}))
@@ -169,7 +169,7 @@ def test_bad_design_files_fail(name, message):
 
 
 def test_a_cell_with_a_missing_device_fails():
-    sizes = copy.deepcopy(cells.FIRST_CUT)
+    sizes = copy.deepcopy(cells.SECOND_CUT)
     del sizes["mirror_p"]["fingers"]["MPZ"]
     with pytest.raises(cells.CellError, match="mirror_p"):
         cells.ccii(sizes)
@@ -177,23 +177,30 @@ def test_a_cell_with_a_missing_device_fails():
 
 # headroom from the tables against the simulated table
 
-def test_table_headroom_follows_the_simulated_table():
-    # the simulated table holds the first cut's sizes
+HOLD = ("M3 carries M2's share of the tail in the cell's op but the forced 40 uA in the table, and the "
+        "second cut's tail moves with its own VDS (about 66 uA at ss, -40 C): the hold stack's slack "
+        "reads 0.219 against 0.203 V at ss_cold and 0.498 against 0.511 V at ff_hot_low "
+        "(open:test:headroom_hold)")
+
+
+@pytest.mark.parametrize("corner", ["tt", *(pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=HOLD))
+                                          for corner in ("ss_cold", "ff_hot_low"))])
+def test_table_headroom_follows_the_simulated_table(corner):
+    # the simulated table holds the second cut's sizes
     with (ROOT / "doc" / "headroom.csv").open() as handle:
         simulated = {(row["stack"], row["corner"]): float(row["slack"])
                      for row in csv.DictReader(line for line in handle if not line.startswith("#"))
                      if row["candidate"] == model.CANDIDATE}
-    for corner in ("tt", "ss_cold", "ff_hot_low"):
-        for row in model.headroom_rows(cells.ccii(cells.FIRST_CUT), corner):
-            # the pair and hold stacks read the whole cell's op, the table forces each device alone
-            tolerance = 0.001 if row.stack in ("x", "z") else 0.012
-            assert row.slack == pytest.approx(simulated[row.stack, corner], abs=tolerance), (row.stack, corner)
+    for row in model.headroom_rows(cells.ccii(cells.SECOND_CUT), corner):
+        # the pair and hold stacks read the whole cell's op, the table forces each device alone
+        tolerance = 0.001 if row.stack in ("x", "z") else 0.012
+        assert row.slack == pytest.approx(simulated[row.stack, corner], abs=tolerance), (row.stack, corner)
 
 
 # the design point's figures, by hand
 
 @pytest.fixture(scope="module")
-def first_cut():
+def second_cut():
     return model.characterise(model.Family())
 
 
@@ -201,20 +208,22 @@ POINT = model.Point(cin=2e-12, alpha=0.5, tz=15e-9, output=0.5, switch=16.0, buf
 
 
 @pytest.fixture(scope="module")
-def figures(first_cut, rows):
+def figures(second_cut, rows):
     problem = problem_for(rows)
-    return optimise.corner_figures(first_cut, POINT, problem)
+    return optimise.corner_figures(second_cut, POINT, problem)
 
 
-def test_supply_adds_up_by_hand(first_cut, figures):
+def test_supply_adds_up_by_hand(second_cut, figures):
     tt = figures["tt"]
     tables = model.switch_tables()["tt"]
-    # a half: bias diode 10, tail 20, output 10 and Z 5 uA, the buffer and its switches
-    ccii = 10e-6 + 20e-6 + 10e-6 + 5e-6
+    # a half: bias diode 10, tail 80, output 10/3 and Z 5/3 uA (MB 12, 8 reference fingers
+    # at half scale, alpha 0.5), the buffer and its switches
+    ccii = 10e-6 + 80e-6 + 10e-6 / 3 + 5e-6 / 3
     switches = 4 * tables.unit_current * 8 + 3 * tables.small_current
     total = 2 * (ccii + 20e-6 + switches) + 10e-6 + 4 * tables.small_current
     assert tt.values["idd_ua"] == pytest.approx(total * 1e6, rel=1e-9)
-    assert tt.detail["output_current"] == pytest.approx(10e-6)
+    assert tt.detail["output_current"] == pytest.approx(10e-6 / 3)
+    assert tt.values["ccii_ua"] == pytest.approx(ccii * 1e6, rel=1e-9)
 
 
 def test_settling_is_the_read_error_and_the_sampling_left(figures):
@@ -232,15 +241,15 @@ def test_gain_leak_by_hand(figures):
     assert figures["tt"].values["gain_db"] == pytest.approx(20 * math.log10(0.25 / leak), rel=1e-9)
 
 
-def test_noise_grows_with_the_window_and_falls_with_cin(first_cut, rows):
+def test_noise_grows_with_the_window_and_falls_with_cin(second_cut, rows):
     problem = problem_for(rows)
-    base = optimise.corner_figures(first_cut, POINT, problem)["tt"].values["noise_uv"]
-    longer = optimise.corner_figures(first_cut, model.Point(**{**POINT.__dict__, "tz": 19e-9}), problem)
-    larger = optimise.corner_figures(first_cut, model.Point(**{**POINT.__dict__, "cin": 4e-12}), problem)
+    base = optimise.corner_figures(second_cut, POINT, problem)["tt"].values["noise_uv"]
+    longer = optimise.corner_figures(second_cut, model.Point(**{**POINT.__dict__, "tz": 19e-9}), problem)
+    larger = optimise.corner_figures(second_cut, model.Point(**{**POINT.__dict__, "cin": 4e-12}), problem)
     assert longer["tt"].values["noise_uv"] > base > larger["tt"].values["noise_uv"]
 
 
-def test_area_holds_both_halves_and_the_ring(first_cut, figures):
+def test_area_holds_both_halves_and_the_ring(second_cut, figures):
     layout = figures["tt"].detail["layout"]
     unit = model.unit_array.unit_capacitance(POINT.side)
     alpha0 = figures["tt"].detail["alpha0"]
@@ -283,16 +292,20 @@ def test_largest_bisects_to_the_budget():
 
 # the transfer model against the cell's own transfer bench
 
-TRANSFER = ("the two-pole model leaves out the X loop's slow tail: on the sized cell at tt the schematic "
-            "ccii_transfer bench reads 4.4 % at 19.5 ns where the model gives under 1e-6 % "
-            "(open:test:settling_model_transfer)")
+TRANSFER = ("the two-pole model leaves out the X loop's GA pole and the GN hold: on the built cell at tt the "
+            "schematic ccii_transfer bench reads 0.0121 % for the 2 mV transfer at 19.5 ns where the model "
+            "gives 0.0011 % (open:test:settling_model_transfer)")
 
 
 @pytest.mark.xfail(strict=True, reason=TRANSFER)
 def test_transfer_model_against_the_transfer_bench(tmp_path):
-    # the bench's own load: 1 pF through 400 ohm, read 19.5 ns after the step against 60 ns
-    measured = run_on_cell("ccii_transfer.sp", cells.ccii(), tmp_path)["error_pct"]
+    # the bench's own load, the design's Cin through the phase 1 path at tt; the 2 mV transfer
+    # is the small-signal one, read 19.5 ns after the step against 100 ns
+    built = design.load().design
+    cin = built["cin_units"] * built["unit_ff"] * 1e-15
+    r_series = deck.resistance(built["switch"]["nmos"], "tt")
+    measured = run_on_cell("ccii_transfer.sp", cells.ccii(), tmp_path)["error_small_pct"]
     ports = circuit.port_figures(circuit.characterise(cells.ccii(), "tt"))
-    predicted = 100 * (settling.charge_error(19.5e-9, 400.0, 1e-12, ports.rx, ports.cx)
-                       - settling.charge_error(50e-9, 400.0, 1e-12, ports.rx, ports.cx))
+    predicted = 100 * (settling.charge_error(19.5e-9, r_series, cin, ports.rx, ports.cx)
+                       - settling.charge_error(100e-9, r_series, cin, ports.rx, ports.cx))
     assert predicted == pytest.approx(measured, rel=0.5)

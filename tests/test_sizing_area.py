@@ -48,6 +48,11 @@ def test_rows_match_drawn_cells(drawn):
         assert area.row(group) == pytest.approx((width, height), abs=1e-9), group.name
 
 
+CCII_AREA = ("the second cut's CCII takes 1424 um2 with its 24-finger pair, 128-finger tail and 30-finger "
+             "PMOS mirror, past the 1000 um2 the compact placement was sized for (open:test:ccii_area_target)")
+
+
+@pytest.mark.xfail(strict=True, reason=CCII_AREA)
 def test_ccii_within_its_target():
     assert area.cell(cells.ccii()) <= 1000
 

@@ -27,7 +27,7 @@ def half_alpha(sizes):
     return sizes
 
 
-CELLS = {"built": lambda: cells.ccii(), "half_alpha": lambda: cells.ccii(half_alpha(cells.FIRST_CUT))}
+CELLS = {"built": lambda: cells.ccii(), "half_alpha": lambda: cells.ccii(half_alpha(cells.SECOND_CUT))}
 PARTS = ("sample_uv", "once_uv", "switch_uv", "x_white_uv", "flicker_uv", "output_uv")
 
 
@@ -69,12 +69,13 @@ def test_a_doubled_density_or_a_missing_alpha0_fails(measured):
 
 
 def test_white_floor_alone_falls_short():
-    # the first cut's window-weighted spectrum holds flicker and the loop's peak besides the white floor
-    found = circuit.characterise(cells.ccii(cells.FIRST_CUT), "tt")
+    # the window-weighted spectrum holds flicker and the loop's peak besides the white floor;
+    # the white floor is about half of it on the first cut and 0.62 on the second
+    found = circuit.characterise(cells.ccii(cells.SECOND_CUT), "tt")
     windowed = noise.counted(found, 1e-12, 400.0, 19.5e-9, 1.0).windowed
     parts, _, _ = noise.spectra(found, [10e6], 1e-12, 400.0)
     white = parts["z"].sum() * 19.5e-9 / 2 / 1e-12 ** 2
-    assert 0.4 < white / windowed < 0.6
+    assert 0.4 < white / windowed < 0.75
 
 
 def test_ktc_of_both_halves_by_hand():
@@ -116,7 +117,7 @@ def test_total_adds_ktc_and_the_ccii_in_both_halves():
 
 def test_port_figures_follow_the_port_equations():
     # the sizer's batched solve against kelcap.ccii's own, on the first cut at tt
-    cell = cells.ccii(cells.FIRST_CUT)
+    cell = cells.ccii(cells.SECOND_CUT)
     fast = circuit.port_figures(circuit.characterise(cell, "tt"))
     slow = ccii.ports(cell, "tt")
     for name in ("alpha0", "rx", "cx", "rz"):

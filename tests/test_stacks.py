@@ -19,13 +19,13 @@ def device(vgs, vdss, vds=0.3):
 
 def ops(tail_vdss=0.149, load_vgs=0.50):
     """Floor and ceiling ops of the pair stack, whose Y needs exactly 0.6 V."""
-    def devices(pair_vgs, m4_vgs):
+    def devices(pair_vgs, diode_vgs):
         return {
             "MT": device(0.45, tail_vdss, vds=0.45),
             "M1": device(pair_vgs, 0.12),
             "M2": device(pair_vgs, 0.12),
             "M3": device(0.50, 0.15, vds=0.50),
-            "M4": device(m4_vgs, 0.15, vds=m4_vgs),
+            "M5": device(diode_vgs, 0.15, vds=diode_vgs),
         }
 
     return {"devices": devices(0.40, 0.50), "nodes": {}}, {"devices": devices(0.42, load_vgs), "nodes": {}}
@@ -44,7 +44,7 @@ def test_pair_sums_by_hand():
     # floor 0.149 + 0.05 + 0.40 = 0.599 V, ceiling 0.50 + 0.12 + 0.05 - 0.42 = 0.25 V
     row = stacks.evaluate(pair(), "tt", *ops(), "ccii_amplifier_vcm")
     labels = [label for label, _ in row.floor + row.ceiling]
-    assert labels == ["MT.vdsat+50m", "M1.vgs", "M4.vgs", "M1.vdsat+50m", "-M1.vgs"]
+    assert labels == ["MT.vdsat+50m", "M1.vgs", "M5.vgs", "M1.vdsat+50m", "-M1.vgs"]
     assert [value for _, value in row.ceiling] == pytest.approx([0.50, 0.17, -0.42], abs=1e-12)
     assert row.low == pytest.approx(0.599, abs=1e-9)
     assert row.high == pytest.approx(1.2 - 0.25, abs=1e-9)

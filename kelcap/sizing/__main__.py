@@ -14,14 +14,18 @@ from . import model, optimise, rows as rowmod
 from . import settling
 
 DOC = Path(__file__).resolve().parent.parent.parent / "doc" / "sizing"
-# The first cut's CCII reaches none of the noise targets of the plan, so the
-# table goes on past 300 uV to where its area can be read.
+# No CCII so far reaches the noise targets of the plan, so the table goes on
+# past 300 uV to where its area can be read.
 NOISE_TARGETS = (100.0, 130.0, 150.0, 200.0, 250.0, 300.0, 400.0, 600.0, 800.0)
 # families the trade-off table re-solves, best first
 TRADE_FAMILIES = 1
 # Rows the fallback designs hold when no design meets every row. The gain and
 # coefficient rows rest on the CCII's RZ and copy error, which the targets give.
-FALLBACK_ROWS = ("settling", "supply_current")
+# The integrator's supply row is left out for the CCII's own share: with the
+# buffer's placeholder current, no X loop that settles in the window with its
+# margin fits under it (doc/ccii.rst, "The second cut's X loop"), and the row
+# stands open until the buffer is drawn.
+FALLBACK_ROWS = ("settling", "loop_margin", "ccii_supply")
 
 
 def problem_for(rows, **options):
@@ -290,7 +294,7 @@ def main(argv=None):
     start = time.monotonic()
     rows = rowmod.load()
     full = problem_for(rows)
-    print("search 1: least area with the noise, settling, gain and supply rows held")
+    print("search 1: least area with the noise, settling, gain, supply, loop margin and CCII supply rows held")
     result, known = rounded_design(full, args.workers, None, print)
     if result is None:
         print("no CCII family gives a design point; nothing written")
@@ -310,14 +314,14 @@ def main(argv=None):
         if found[0].feasible:
             designs["noise"] = rounded
         else:
-            print("search 2: least noise with the settling and supply rows held, area free")
+            print("search 2: least noise with the settling, loop margin and CCII supply rows held, area free")
             noise_problem = problem_for(rows, objective="noise_uv", held=FALLBACK_ROWS)
             result, known = rounded_design(noise_problem, args.workers, known, print)
             if result:
                 designs["noise"], leading = result
             else:
                 designs["noise"] = rounded
-        print("search 3: least noise with the area, settling and supply rows held")
+        print("search 3: least noise with the area, settling, loop margin and CCII supply rows held")
         area_problem = problem_for(rows, objective="noise_uv", held=FALLBACK_ROWS,
                                    area_target=full.row("area").budget)
         result, known = rounded_design(area_problem, args.workers, known, print)

@@ -16,6 +16,8 @@ Z_OUTPUTS = ("MNZ", "MPZ")
 
 # node of the input capacitor's far plate, between the switches and Cin
 PLATE = "PLATE"
+# M2's gate when the X loop is broken there; tied down otherwise
+BREAK = ccii.BREAK
 HELD = ("Y", "Z")
 Z_CAPACITANCE_FREQUENCY = 100e6
 
@@ -102,7 +104,7 @@ class Circuit:
 def characterise(cell, corner_name, y=ccii.VCM, z=ccii.VCM, folder=gmid.DATA):
     corner = kitmod.corner(corner_name)
     op_nodes, devices = ccii.operating_point(cell, corner_name, y=y, z=z, folder=folder)
-    nodes, parts = matrices(cell, devices, corner, extra_nodes=(PLATE,))
+    nodes, parts = matrices(cell, devices, corner, extra_nodes=(PLATE, BREAK))
     noise = {name: (device["STH"], device["SFL"]) for name, device in devices.items()}
     return Circuit(corner, nodes, parts, noise, devices, op_nodes)
 
@@ -128,6 +130,7 @@ def solve(circuit, frequencies, injections, output=1.0, alpha=1.0, cin=None, r_s
     else:
         # the plate node floats without the load, so tie it down
         conductance[plate, plate] += 1.0
+    conductance[circuit.index(BREAK), circuit.index(BREAK)] += 1.0
 
     held_index = [circuit.index(node) for node in held]
     free = [position for position in range(len(circuit.nodes)) if position not in held_index]
@@ -175,3 +178,36 @@ def port_figures(circuit, output=1.0, alpha=1.0):
     z_index = circuit.index("Z")
     cz = (1 / z_voltages[1, z_index, 0]).imag / (2 * np.pi * Z_CAPACITANCE_FREQUENCY)
     return PortFigures(alpha0=alpha0, rx=rx, cx=cx, rz=abs(z_voltages[0, z_index, 0]), cz=cz)
+
+
+LOOP_FREQUENCIES = np.logspace(5, np.log10(5e9), 121)
+
+
+def return_ratio(circuit, cin, r_series, output=1.0, alpha=1.0, frequencies=LOOP_FREQUENCIES):
+    """-v(X)/v(XG) of the X loop broken at M2's gate, M2's capacitances left on X, X on r_series and cin."""
+    if cin <= 0 or r_series <= 0:
+        raise CircuitError("the X load needs a positive cin and r_series")
+    conductance, capacitance = circuit.assembled(output, alpha)
+    x, plate, gate = circuit.index("X"), circuit.index(PLATE), circuit.index(BREAK)
+    m2 = circuit.devices["M2"]
+    for node, sign in ((m2.drain, 1), (m2.source, -1)):
+        if node not in ccii.RAILS:
+            row = circuit.index(node)
+            conductance[row, x] -= sign * m2["GM"]
+            conductance[row, gate] += sign * m2["GM"]
+    for row, column, sign in ((x, x, 1), (plate, plate, 1), (x, plate, -1), (plate, x, -1)):
+        conductance[row, column] += sign / r_series
+    capacitance[plate, plate] += cin
+
+    held = [circuit.index(node) for node in ("Y", "Z", BREAK)]
+    free = [position for position in range(len(circuit.nodes)) if position not in held]
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    matrix = conductance[None] + 1j * omega[:, None, None] * capacitance[None]
+    rhs = -matrix[:, free][:, :, gate]
+    solved = np.linalg.solve(matrix[:, free][:, :, free], rhs[..., None])[..., 0]
+    return -solved[:, free.index(x)]
+
+
+def loop_margin(circuit, cin, r_series, output=1.0, alpha=1.0):
+    """Crossover, phase margin and low-frequency gain of the X loop at the design's X load."""
+    return ccii.margin(LOOP_FREQUENCIES, return_ratio(circuit, cin, r_series, output, alpha))

@@ -27,6 +27,9 @@ PHASE = 19.5e-9
 VCM = 0.6
 BIAS = 10e-6
 REFERENCE_FINGERS = 8
+# the mirror M3/M4 returns 14/16 of M2's current to GA, M5 takes the rest of M1's
+M3_FINGERS = cells.SECOND_CUT["load_p"]["fingers"]["M3"]
+M4_FINGERS = cells.SECOND_CUT["load_p"]["fingers"]["M4"]
 
 # largest step on one input capacitor: a 0.4 V differential input sampled, then the plate taken to a reference
 STEP = 0.3
@@ -77,18 +80,23 @@ def chosen_coefficient():
 @dataclass(frozen=True)
 class Family:
     """CCII sizes apart from the output devices, which the design point scales."""
-    bias_fingers: int = 4
-    tail_fingers: int = 8
+    bias_fingers: int = 12
+    tail_fingers: int = 96
     length_n: float = 0.5
-    length_p: float = 0.3
+    length_p: float = 0.5
 
     def sizes(self, mn=REFERENCE_FINGERS, mp=REFERENCE_FINGERS, mnz=REFERENCE_FINGERS, mpz=REFERENCE_FINGERS):
-        sizes = copy.deepcopy(cells.FIRST_CUT)
+        sizes = copy.deepcopy(cells.SECOND_CUT)
         sizes["mirror_n"] = {"length": self.length_n, "fingers": {
             "MB": self.bias_fingers, "MT": self.tail_fingers, "MN": mn, "MNZ": mnz}}
-        fingers = dict(sizes["mirror_p"]["fingers"], MP=mp, MPZ=mpz)
-        sizes["mirror_p"] = {"length": self.length_p, "fingers": fingers}
+        sizes["mirror_p"] = {"length": self.length_p, "fingers": {"M5": self.diode_fingers, "MP": mp, "MPZ": mpz}}
         return sizes
+
+    @property
+    def diode_fingers(self):
+        """M5 at MN's current density, so that MP = MN balances the pair; an even count of 2 or more."""
+        share = 1 - M4_FINGERS / M3_FINGERS
+        return max(2, 2 * round(share * self.tail / 2 / self.finger_current / 2))
 
     @property
     def finger_current(self):
@@ -334,11 +342,12 @@ def evaluate(characterised, point, corner_name, coefficient, switch_tables, roun
         "settle_pct": settle_pct, "gain_db": gain_db,
 
         "range_v": 2 * (Z_RANGE[1] - Z_RANGE[0]) if characterised.fits else 0.0,
-        "idd_ua": idd_ua,
+        "idd_ua": idd_ua, "ccii_ua": ccii_current * 1e6,
     }
     if noise_uv is not None:
         values["noise_uv"] = noise_uv
         values["coefficient_pct"] = characterised.copy_pct[corner_name]
+        values["margin_deg"] = circuits.loop_margin(circuit, cin, r_series, scale, alpha).phase_margin
     detail = {
         "alpha0": alpha0, "rx": ports.rx, "cx": cx, "rz": ports.rz, "cz": cz, "r_series": r_series,
         "counted": counted, "windowed_uv": windowed_uv, "transfer_pct": transfer * 100, "sampling_pct": sampling * 100,

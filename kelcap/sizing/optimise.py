@@ -23,29 +23,27 @@ ITERATIONS = 40
 TOLERANCE = 1e-3
 PULL = 1e-3
 
-# CCII families: the search starts at the first cut and moves one step at a time
-# A tail of one bias finger a finger of MB starves the hold branch at ff, 125 C
-# and 1.08 V (its op leaves the tables there), so the tail keeps the first
-# cut's ratio. Lengths past 1 um (NMOS) and 0.5 um (PMOS) fail the headroom
-# table by 2 to 30 mV at the first cut's density.
+# CCII families: the search starts at the second cut and moves one step at a time.
+# The tail ratio sets the X loop's pair current, 40 to 80 uA, against the supply row
+# (doc/ccii.rst, "The second cut's X loop").
 AXES = {
     "bias_fingers": (4, 8, 12, 16),
+    "tail_ratio": (4, 6, 8),
     "length_n": (0.5, 1.0),
     "length_p": (0.3, 0.5),
 }
-TAIL_RATIO = 2
-START = {"bias_fingers": 4, "length_n": 0.5, "length_p": 0.3}
+START = {"bias_fingers": 12, "tail_ratio": 8, "length_n": 0.5, "length_p": 0.5}
 WORKERS = 2
 MOVES = 3
 # steps the rounded design may take to hold its rows again
 REPAIRS = 40
 
 # rows the optimiser holds at every corner; output range and coefficient are properties of the family
-POINT_ROWS = ("noise", "settling", "gain", "supply_current")
+POINT_ROWS = ("noise", "settling", "gain", "supply_current", "loop_margin", "ccii_supply")
 
 
 def family_of(coordinates):
-    return model.Family(coordinates["bias_fingers"], coordinates["bias_fingers"] * TAIL_RATIO,
+    return model.Family(coordinates["bias_fingers"], coordinates["bias_fingers"] * coordinates["tail_ratio"],
                         coordinates["length_n"], coordinates["length_p"])
 
 
@@ -118,10 +116,11 @@ def shortfall(figures, problem, held):
 
 
 def objective_value(figures, problem):
-    if problem.objective == "noise_uv":
-        return worst(figures, problem.row("noise"))[0]
-    area = worst(figures, problem.row("area"))[0]
     current = worst(figures, problem.row("supply_current"))[0]
+    if problem.objective == "noise_uv":
+        # among equal noise the lower current wins, so a free buffer takes only what settling needs
+        return worst(figures, problem.row("noise"))[0] + 1e-3 * current
+    area = worst(figures, problem.row("area"))[0]
     # among equal areas the lower current wins
     return area + 1e-3 * current
 
@@ -239,7 +238,7 @@ def study(family, problem, folder=gmid.DATA, starts=(STARTS[0],)):
 
 
 def search(problem, folder=gmid.DATA, workers=WORKERS, log=print, known=None):
-    """Coordinate search over CCII families from the first cut, each family solved by SLSQP.
+    """Coordinate search over CCII families from the second cut, each family solved by SLSQP.
 
     known maps family coordinates to earlier characterisations, which are
     solved again for this problem without characterising them twice.

@@ -26,6 +26,11 @@ BUDGETS = {
 }
 AREA_MODEL_TOLERANCE = 1.05
 
+# Rows of the design itself, held beside the limits: the X loop's phase margin
+# with the design's Cin on X through the phase 1 path, and the current of one
+# CCII with its bias, the share the second cut gives it (doc/ccii.rst).
+DESIGN_ROWS = {"loop_margin": ("margin_deg", "deg", 60.0, False), "ccii_supply": ("ccii_ua", "uA", 100.0, True)}
+
 
 class RowError(ValueError):
     pass
@@ -76,7 +81,8 @@ def load(path=LIMITS):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise RowError(f"{path}: no binding row for {', '.join(missing)}")
-    return tuple(found[name] for name in FIGURES)
+    design = tuple(Row(name, figure, unit, bound, bound, upper) for name, (figure, unit, bound, upper) in DESIGN_ROWS.items())
+    return tuple(found[name] for name in FIGURES) + design
 
 
 def misses(rows, figures):

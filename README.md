@@ -63,9 +63,10 @@ compartments of their own with the two rows turned by 180 degrees (two-dimension
 centroid), Metal2 tracks over the rows, one Metal3 trunk a net, and the caps over the devices.
 The cell description names the floorplan's tiers and compartments, and the placer chooses the
 rows of each tier for the least outline. The same plan gives the layout, the netlist's dummy
-fingers and the sizer's area, so the three cannot drift apart. The sized CCII takes 650.7 µm²
-(`ccii.area_um2` of `signoff run`), where the first drawing, with every row in its own ring in
-one column, took 4148.6 µm² (`doc/ccii.rst`, "Layout").
+fingers and the sizer's area, so the three cannot drift apart. The first cut's CCII took
+650.7 µm² compactly (`ccii.area_um2` of `signoff run`), where its first drawing, with every row
+in its own ring in one column, took 4148.6 µm² (`doc/ccii.rst`, "Layout"). The second cut, with
+its larger pair, tail and mirror, takes 1423.9 µm².
 
 ## Layout of the repository
 
