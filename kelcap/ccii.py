@@ -169,9 +169,10 @@ class Network:
     def capacitor(self, first, second, value):
         self.admittance(first, second, 1j * self.omega * value)
 
-    def mos(self, device):
+    def mos(self, device, sensed=None):
+        """One device's stamps; sensed moves the node whose voltage drives GM off the gate."""
         d, g, s, b = device.drain, device.gate, device.source, device.bulk
-        self.transconductance(d, s, g, s, device["GM"])
+        self.transconductance(d, s, sensed or g, s, device["GM"])
         self.transconductance(d, s, b, s, device["GMB"])
         self.admittance(d, s, device["GDS"])
         # Reciprocal capacitances: gate to drain and to bulk, the rest of the gate to
@@ -380,17 +381,7 @@ def loop_network(cell, devices, frequency, cap_corner, cin=None, r_series=None):
     names |= {net for cap in cell.caps for net in (cap.plus, cap.minus)} | {BREAK, PLATE}
     net = Network(sorted(names), omega(frequency))
     for name, device in devices.items():
-        if name != "M2":
-            net.mos(device)
-            continue
-        d, g, s, b = device.drain, device.gate, device.source, device.bulk
-        net.transconductance(d, s, BREAK, s, device["GM"])
-        net.transconductance(d, s, b, s, device["GMB"])
-        net.admittance(d, s, device["GDS"])
-        net.capacitor(g, d, device["CGD"])
-        net.capacitor(g, b, device["CGB"])
-        net.capacitor(g, s, device["CGG"] - device["CGD"] - device["CGB"])
-        net.capacitor(d, b, device["CDD"] - device["CGD"])
+        net.mos(device, BREAK if name == "M2" else None)
     for cap in cell.caps:
         net.capacitor(cap.plus, cap.minus, cap_cmim(cap.w, cap.l, cap_corner))
     if cin is None:
