@@ -12,7 +12,7 @@ from kelcap import persample, spice
 PREFIX = "ccii_noise_"
 GROUPS = ("pair", "mirror", "output", "z", "switches", "rest")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-DEVICE = re.compile(r"^onoise_n\.xdut\.([^.]+)\.n(sg13_lv_[np]mos)$")
+DEVICE = re.compile(r"^onoise_n\.xdut\.([^.]+)\.nsg13_lv_[np]mos$")
 # the phase 1 path in series with Cin
 SWITCH = "onoise_rs"
 # sums of the device parts may differ from the total by rounding only
@@ -42,12 +42,15 @@ def table(folder, name, columns):
     return dict(zip(wanted, values.T))
 
 
-def swept(folder, name, columns):
+def joined(name, low, high):
     """The low and the high sweep joined, the shared 10 MHz point once."""
-    low, high = table(folder, f"{name}_low", columns), table(folder, f"{name}_high", columns)
     if not np.isclose(low["frequency"][-1], high["frequency"][0], rtol=1e-9):
         raise ReadError(f"the sweeps of {name} do not meet")
     return {key: np.concatenate([low[key], high[key][1:]]) for key in low}
+
+
+def swept(folder, name, columns):
+    return joined(name, table(folder, f"{name}_low", columns), table(folder, f"{name}_high", columns))
 
 
 def scalar(folder, name, column):
@@ -97,7 +100,7 @@ def group_of(nets):
 
 def device_parts(folder, devices):
     """Every device's Z-current density squared, the phase 1 path's and the total, on one grid."""
-    parts = []
+    sweeps = []
     for name in ("low", "high"):
         try:
             names, values = spice.read_raw(Path(folder) / f"{PREFIX}devices_{name}.raw")
@@ -107,25 +110,18 @@ def device_parts(folder, devices):
         for wanted in ("frequency", "onoise_spectrum", SWITCH):
             if wanted not in columns:
                 raise ReadError(f"the {name} device sweep has no {wanted}")
-        by_device = {}
-        for key, index in columns.items():
-            match = DEVICE.match(key)
-            if match:
-                by_device[match.group(1)] = values[:, index] ** 2
-        missing = sorted(set(devices) - set(by_device))
-        if missing:
-            raise ReadError(f"the {name} device sweep has no noise of {', '.join(missing)}")
-        parts.append((values[:, columns["frequency"]], by_device, values[:, columns[SWITCH]] ** 2,
-                      values[:, columns["onoise_spectrum"]] ** 2))
-    (f_low, low, s_low, t_low), (f_high, high, s_high, t_high) = parts
-    if not np.isclose(f_low[-1], f_high[0], rtol=1e-9):
-        raise ReadError("the device sweeps do not meet")
-
-    def joined(first, second):
-        return np.concatenate([first, second[1:]])
-
-    return (joined(f_low, f_high), {key: joined(low[key], high[key]) for key in low},
-            joined(s_low, s_high), joined(t_low, t_high))
+        parts = {"frequency": values[:, columns["frequency"]],
+                 "switch": values[:, columns[SWITCH]] ** 2, "total": values[:, columns["onoise_spectrum"]] ** 2}
+        found = {match.group(1): index for key, index in columns.items() if (match := DEVICE.match(key))}
+        # a device the netlist and the sweep do not both name would fall into the rest unseen
+        if set(found) != set(devices):
+            raise ReadError(f"the {name} device sweep and the netlist disagree on "
+                            f"{', '.join(sorted(set(found) ^ set(devices)))}")
+        parts.update({device: values[:, index] ** 2 for device, index in found.items()})
+        sweeps.append(parts)
+    whole = joined("the device noise", *sweeps)
+    by_device = {device: whole[device] for device in devices}
+    return whole["frequency"], by_device, whole["switch"], whole["total"]
 
 
 def shares(frequency, devices, by_device, switch, total, tz):

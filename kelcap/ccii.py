@@ -63,9 +63,8 @@ def operating_point(cell, corner_name, y=VCM, z=VCM, bias=BIAS, folder=gmid.DATA
     The unknown nodes are IBIAS, X, D2, TAIL and VR. They are solved from the
     currents that must balance: MB carries the bias and the feed of the hold
     branch, M3 the current of M2, M4 and M5 together that of M1, MT both, and
-    MRB that of MS. GA follows from MP,
-    which carries the current of MN because X carries none. The hold chain
-    carries no current, so GN and HM sit on IBIAS.
+    MRB that of MS. GA follows from MP, which carries the current of MN because
+    X carries none. The hold chain carries no current, so GN and HM sit on IBIAS.
     """
     vdd = kitmod.corner(corner_name).vdd
     tables = {}

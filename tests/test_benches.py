@@ -172,17 +172,23 @@ def test_missing_or_garbled_noise_output_fails(damage, written, tmp_path):
         run_post("ccii_noise.py", folder)
 
 
-@pytest.mark.parametrize("damage", ["no_raw", "cut_raw", "no_netlist"])
+@pytest.mark.parametrize("damage", ["no_raw", "cut_raw", "no_netlist", "unswept_device"])
 def test_missing_device_sweep_fails(damage, written, tmp_path):
     folder = tmp_path / "copy"
     shutil.copytree(written, folder)
     raw = folder / "ccii_noise_devices_high.raw"
+    deck = folder / "deck.sp"
     if damage == "no_raw":
         raw.unlink()
     elif damage == "cut_raw":
         raw.write_bytes(raw.read_bytes()[:-8])
+    elif damage == "no_netlist":
+        deck.unlink()
     else:
-        (folder / "deck.sp").unlink()
+        # a transistor in the netlist that the sweep never saw
+        text = deck.read_text().replace(".ends ccii", "xq X Y VSS VSS sg13_lv_nmos w=1u l=1u\n.ends ccii", 1)
+        assert text != deck.read_text()
+        deck.write_text(text)
     with pytest.raises(spice.SpiceError):
         run_post("ccii_noise.py", folder)
 

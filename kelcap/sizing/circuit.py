@@ -14,9 +14,9 @@ KELVIN = 273.15
 X_OUTPUTS = ("MN", "MP")
 Z_OUTPUTS = ("MNZ", "MPZ")
 
-# node of the input capacitor's far plate, between the switches and Cin
-PLATE = "PLATE"
-# M2's gate when the X loop is broken there; tied down otherwise
+# node of the input capacitor's far plate, between the switches and Cin, and
+# M2's gate when the X loop is broken there (tied down otherwise)
+PLATE = ccii.PLATE
 BREAK = ccii.BREAK
 HELD = ("Y", "Z")
 Z_CAPACITANCE_FREQUENCY = 100e6
