@@ -169,7 +169,68 @@ def ccii(sizes=None):
     )
 
 
-CELLS = {"ccii": ccii}
+@dataclass(frozen=True)
+class ArrayCap:
+    """One capacitor of a unit array: whole units and at most one fractional part.
+
+    plus is the top plate, which goes to the sensitive node, and minus the
+    bottom plate, which goes to the switches or a reference.
+    """
+
+    name: str
+    plus: str
+    minus: str
+    units: int
+    fraction: float = 0.0
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """Every capacitor of both halves in one cap_cmim unit array.
+
+    Each band pairs the two halves' capacitors of one role and takes whole rows
+    of the array. Bands are listed from the array centre outwards.
+    """
+
+    name: str
+    ports: tuple
+    side: float
+    bands: tuple
+    ground: str = "VSS"
+
+    @property
+    def caps(self):
+        return tuple(cap for band in self.bands for cap in band)
+
+
+def caparray(entry=None):
+    """Cin and Cint of both halves, from the built design's unit counts and side.
+
+    Cin's top plate is on X and its bottom plate on the switched node S. Cint's
+    top plate is on INT, the node Z charges, and its bottom plate on VCM.
+    """
+    if entry is None:
+        entry = design.load().design
+    try:
+        side = entry["unit_side_um"]
+        cin, cint, fraction = entry["cin_units"], entry["cint_units"], entry["cint_fraction"]
+    except (KeyError, TypeError) as error:
+        raise CellError(f"caparray: the design names no {error}") from None
+    for name, count in (("cin_units", cin), ("cint_units", cint)):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise CellError(f"caparray: {name} must be a whole number of units, not {count!r}")
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0 <= fraction < 1:
+        raise CellError(f"caparray: cint_fraction must lie in [0, 1), not {fraction!r}")
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
+        raise CellError(f"caparray: unit_side_um must be a positive number, not {side!r}")
+    bands = (
+        (ArrayCap("CinP", "XP", "SP", cin), ArrayCap("CinN", "XN", "SN", cin)),
+        (ArrayCap("CintP", "INTP", "VCM", cint, fraction), ArrayCap("CintN", "INTN", "VCM", cint, fraction)),
+    )
+    return CapArray("caparray", ("XP", "XN", "SP", "SN", "INTP", "INTN", "VCM", "VSS"), float(side), bands)
+
+
+CELLS = {"ccii": ccii, "caparray": caparray}
 
 
 def get(name):

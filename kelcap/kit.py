@@ -48,6 +48,11 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "TEXT": (63, 0),
     "prBoundary": (189, 4),
 }
 

@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 from . import cells
+from .layout import tiler
 from .layout.place import plan
 
 
@@ -49,10 +50,19 @@ def subckt(cell):
     return "\n".join(lines) + "\n"
 
 
+def array_subckt(array):
+    """One cap_cmim a unit of a cap array, dummies included, as the tiler draws them."""
+    lines = [f"* {array.name}, written by kelcap.netlist", f".subckt {array.name} {' '.join(array.ports)}"]
+    for name, plus, minus, width, length in tiler.units(array):
+        lines.append(f"X{name} {plus} {minus} cap_cmim w={width:.3f}u l={length:.3f}u")
+    lines.append(f".ends {array.name}")
+    return "\n".join(lines) + "\n"
+
+
 def write(cell, folder):
     path = Path(folder) / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subckt(cell))
+    path.write_text(array_subckt(cell) if isinstance(cell, cells.CapArray) else subckt(cell))
     return path
 
 

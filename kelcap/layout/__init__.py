@@ -6,8 +6,10 @@ import klayout.db as db
 
 from .. import cells, kit
 from . import rules as r
+from . import tiler
 from .cap import draw_cap
-from .describe import check, load
+from .describe import check as check_description
+from .describe import load
 from .draw import Canvas, LayoutError, even
 from .order import pair_order
 from .place import plan
@@ -16,7 +18,7 @@ from .row import draw_row
 # long enough for the Metal2 area rule (M2.d, 0.144 um2) while only a via high
 TIE_PAD = 760
 
-__all__ = ["LayoutError", "build", "check", "load", "pair_order", "plan", "write"]
+__all__ = ["LayoutError", "build", "check_description", "load", "pair_order", "plan", "write"]
 
 
 def draw_well(canvas, well):
@@ -47,7 +49,9 @@ def draw_well(canvas, well):
 
 
 def build(cell):
-    check(cell)
+    if isinstance(cell, cells.CapArray):
+        return tiler.build(cell)
+    check_description(cell)
     placement = plan(cell)
     layout = db.Layout()
     layout.dbu = 0.001
