@@ -1,9 +1,11 @@
-"""Finger census: every netlisted finger against the gates drawn in the GDS.
+"""Finger census: every netlisted finger against the gates drawn in the GDS, and every cap_cmim against the MIMs.
 
 The kit's models do not scale with finger width, and LVS merges parallel
 fingers, so a netlist written with other fingers than the layout still matches
 while it simulates tens of millivolts off. We count fingers by device kind,
-finger width and length on both sides and require the same counts.
+finger width and length on both sides and require the same counts. LVS adds
+the areas of parallel MIMs too, so the cap units are counted by width and
+length the same way.
 """
 
 import argparse
@@ -28,16 +30,24 @@ def microns(text):
 
 
 def from_netlist(text):
-    """Counter of (device, finger width, length) over the MOS instances of a netlist."""
+    """Counter of (device, finger width, length) over the MOS and cap_cmim instances of a netlist."""
     census = Counter()
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or not words[0][0] in "xX":
             continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if kit.CMIM in words:
+            try:
+                census[(kit.CMIM, microns(params["w"]), microns(params["l"]))] += 1
+            except (KeyError, CensusError) as error:
+                raise CensusError(f"line {number}: cannot read w and l of {words[0]}: {error}") from None
+            if "m" in params:
+                raise CensusError(f"line {number}: {words[0]} has m=, which hides units")
+            continue
         models = [word for word in words if word in (kit.NMOS, kit.PMOS)]
         if not models:
             continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
         try:
             width, length = microns(params["w"]), microns(params["l"])
             fingers = int(params.get("ng", "1"))
@@ -49,7 +59,7 @@ def from_netlist(text):
             raise CensusError(f"line {number}: {words[0]} has ng={fingers}")
         census[(models[0], round(width / fingers, 3), length)] += fingers
     if not census:
-        raise CensusError("the netlist has no MOS instance")
+        raise CensusError("the netlist has no MOS or cap_cmim instance")
     return census
 
 
@@ -84,8 +94,13 @@ def from_gds(path, cell_name=None):
         width, length = (box.height(), box.width()) if vertical else (box.width(), box.height())
         device = kit.PMOS if not (pmos_area & db.Region(box)).is_empty() else kit.NMOS
         census[(device, round(width * dbu, 3), round(length * dbu, 3))] += 1
+    for mim in _region(top, "MIM").merged().each():
+        if not mim.is_box():
+            raise CensusError(f"MIM at {mim.bbox()} is not a rectangle")
+        box = mim.bbox()
+        census[(kit.CMIM, round(box.width() * dbu, 3), round(box.height() * dbu, 3))] += 1
     if not census:
-        raise CensusError(f"{path} has no gate")
+        raise CensusError(f"{path} has no gate and no MIM")
     return census
 
 
@@ -95,8 +110,9 @@ def compare(netlisted, drawn):
     for key in sorted(set(netlisted) | set(drawn)):
         if netlisted[key] != drawn[key]:
             device, width, length = key
+            what = "units" if device == kit.CMIM else "fingers"
             misses.append(f"{device} W={width} um L={length} um: "
-                          f"{netlisted[key]} fingers netlisted, {drawn[key]} drawn")
+                          f"{netlisted[key]} {what} netlisted, {drawn[key]} drawn")
     return misses
 
 

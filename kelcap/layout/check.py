@@ -11,6 +11,7 @@ import klayout.db as db
 
 from .. import cells, kit
 from ..ccii import cap_cmim
+from . import tiler
 from .array import side_nm
 from .draw import LayoutError
 
@@ -221,6 +222,21 @@ def array_errors(found, labels, array):
         else:
             marks[(name, kind)] = slot
 
+    # the labels must write down the tiler's own assignment, one ring slot in from the edge
+    try:
+        tiling = tiler.assign(array)
+    except LayoutError as error:
+        errors.append(f"the tiler cannot assign the design's array: {error}")
+        tiling = tiler.Tiling(0, 0, {}, ())
+    assigned = {(part.cap, part.kind): (row + 1, column + 1)
+                for (row, column), part in tiling.slots.items() if part.kind in SPECIAL_KINDS}
+    if tiling.slots and marks != assigned:
+        wrong = sorted(set(marks.items()) ^ set(assigned.items()))
+        errors.append(f"the slot labels differ from the tiler's assignment at {len(wrong)} places, first "
+                      f"{wrong[0][0][0]} {wrong[0][0][1]} at {wrong[0][1]}")
+    if tiling.slots:
+        marks = assigned
+
     counts = {}
     for cap in array.caps:
         slots = whole.get(cap.name, set())
@@ -267,6 +283,14 @@ def array_errors(found, labels, array):
                 if slot is not None and distance2(slot) > nearest:
                     errors.append(f"{cap.name}'s {kind} slot {slot} lies farther from the centre than its "
                                   "paired units")
+
+    # the two halves' odd and fractional parts turn onto each other
+    for first, second in array.bands:
+        for kind in SPECIAL_KINDS:
+            one, other = marks.get((first.name, kind)), marks.get((second.name, kind))
+            if one is not None and other is not None and turned(one) != other:
+                errors.append(f"the {kind} slots of {first.name} {one} and {second.name} {other} do not turn "
+                              "onto each other")
 
     figures = {"units": len(found), "ring_dummies": ring_dummies, "ring_slots": len(ring),
                "inner_dummies": inner_dummies, "rows": height, "columns": width}

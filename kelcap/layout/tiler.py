@@ -29,6 +29,7 @@ from .draw import Canvas, LayoutError, snap
 TOP_TRACK = 2000
 TM2_WIDTH = 2000
 TM2_SPACE = 2000
+MIN_PITCH = 2 * TOP_TRACK + TM2_WIDTH + TM2_SPACE
 TOPVIA2 = r.TOPVIA2
 PAD = r.TOPVIA2 + 2 * r.TOPVIA2_IN_TM1
 M4_WIDTH = 800
@@ -88,6 +89,9 @@ def _check(array):
     if not array.bands:
         raise LayoutError(f"{array.name}: no capacitors")
     side_nm(array.side)
+    if pitch_nm(array.side) < MIN_PITCH:
+        raise LayoutError(f"{array.name}: a pitch of {pitch_nm(array.side) / 1000} um cannot carry two TopMetal2 "
+                          f"tracks a row, which need {MIN_PITCH / 1000} um")
     names = [cap.name for cap in array.caps]
     if len(set(names)) != len(names) or DUMMY in names:
         raise LayoutError(f"{array.name}: capacitor names must be distinct and not empty")
