@@ -26,10 +26,9 @@ from .array import pitch_nm, plate_nm, side_nm
 from .draw import Canvas, LayoutError, snap
 
 # row tracks, as offsets from the row centre in nm
-TOP_TRACK = 2000
 TM2_WIDTH = 2000
 TM2_SPACE = 2000
-MIN_PITCH = 2 * TOP_TRACK + TM2_WIDTH + TM2_SPACE
+MIN_PITCH = 2 * (TM2_WIDTH + TM2_SPACE)
 TOPVIA2 = r.TOPVIA2
 PAD = r.TOPVIA2 + 2 * r.TOPVIA2_IN_TM1
 M4_WIDTH = 800
@@ -290,6 +289,21 @@ def draw_via4s(canvas, x, y):
         canvas.square("Via4", x + offset, y, r.VIA)
 
 
+def track_offset(shape, row, first):
+    """Offset of a row's TopMetal2 track from the row centre.
+
+    The halves swap tracks from row to row, so that a track faces a track of
+    its own net across the gap to the next row, and the two halves' tracks in
+    a row sit as far apart as that gap allows. The swapping skips one step at
+    the middle row boundary, where the two halves' tracks face each other, so
+    that at each edge of the middle band a different half faces the band
+    beyond, and both halves see the same coupling.
+    """
+    step = (shape.pitch - TM2_WIDTH - TM2_SPACE) // 2 // r.GRID * r.GRID
+    upper = (row - (row >= shape.rows // 2)) % 2 == 0
+    return step if upper == first else -step
+
+
 def spine_x(shape, index, side):
     """Centre of a band's TopMetal2 spine over the left (side -1) or right (side 1) ring column."""
     innermost = shape.pitch - TOPVIA2 // 2 - r.TOPVIA2_IN_TM1 - TM2_SPACE - TM2_WIDTH // 2
@@ -358,7 +372,7 @@ def wiring(array, tiling, shape):
     for (row, first), (low, high) in sorted(spans.items()):
         index = tiling.band_of_row[row]
         cap = bands[index][0 if first else 1]
-        y = shape.y(row) + (TOP_TRACK if first else -TOP_TRACK)
+        y = shape.y(row) + track_offset(shape, row, first)
         spine = spine_x(shape, index, -1 if first else 1)
         if first:
             add("TopMetal2", cap.plus, spine - half2, y - half2, shape.x(high) + reach, y + half2)
@@ -373,7 +387,7 @@ def wiring(array, tiling, shape):
 def top_pad_y(array, tiling, shape, slot):
     row, _ = slot
     first = tiling.slots[slot].cap == array.bands[tiling.band_of_row[row]][0].name
-    return shape.y(row) + (TOP_TRACK if first else -TOP_TRACK)
+    return shape.y(row) + track_offset(shape, row, first)
 
 
 def build(array, tiling=None):
