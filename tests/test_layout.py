@@ -12,6 +12,7 @@ from kelcap import cells, kit
 from kelcap.cells import Compartment
 from kelcap.layout import LayoutError, build, load, pair_order, plan, write
 from kelcap.layout.place import centroid_rows, folded_rows
+from kelcap.layout.rings import holes, tap_activ
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -33,15 +34,6 @@ def drawn(request, tmp_path_factory):
 def placed_box(placed):
     top = placed.edge + placed.sense * placed.row.finger_w
     return db.Box(placed.x, min(placed.edge, top), placed.x + placed.row.width, max(placed.edge, top))
-
-
-def holes(taps):
-    """Each hole of the tap rings as a region."""
-    found = []
-    for polygon in taps.each():
-        for index in range(polygon.holes()):
-            found.append(db.Region(db.Polygon(list(polygon.each_point_hole(index)))))
-    return found
 
 
 def compartment_of(placement, hole):
@@ -160,25 +152,18 @@ def test_gate_crossings_match_the_plan(drawn):
 def test_every_row_sits_inside_a_closed_ring(drawn):
     cell, layout = drawn
     placement = plan(cell)
-    found = holes(tap_region(layout))
+    found = holes(tap_activ(layout, layout.top_cell()))
     inside = set()
     for hole in found:
         inside |= compartment_of(placement, hole)
     assert inside == {mos.name for group in cell.groups for mos in group.devices}
 
 
-def tap_region(layout):
-    """The tap Activ: every Activ polygon that holds no gate."""
-    top = layout.top_cell()
-    activ = region(top, "Activ")
-    return activ.not_interacting(region(top, "GatPoly"))
-
-
 def test_centroid_compartments_have_rings_of_their_own():
     cell = cells.ccii()
     layout = build(cell)
     placement = plan(cell)
-    groups = [compartment_of(placement, hole) for hole in holes(tap_region(layout))]
+    groups = [compartment_of(placement, hole) for hole in holes(tap_activ(layout, layout.top_cell()))]
     for devices in (("MP", "MPZ"), ("M1", "M2"), ("MN", "MNZ")):
         assert set(devices) in groups, devices
 
@@ -187,7 +172,7 @@ def test_an_opened_ring_is_found():
     cell = cells.ccii()
     layout = build(cell)
     placement = plan(cell)
-    taps = tap_region(layout)
+    taps = tap_activ(layout, layout.top_cell())
     pair = next(placed for placed in placement.rows if "M1" in placed.row.devices)
     box = placed_box(pair)
     cut = db.Box(box.left - 900, box.center().y - 200, box.left - 200, box.center().y + 200)
@@ -205,7 +190,7 @@ def test_pmos_diffusion_near_an_nwell_tie(drawn):
     # LU.a: no P+ Activ in an NWell more than 20 um from an NWell tie
     cell, layout = drawn
     placement = plan(cell)
-    taps = tap_region(layout)
+    taps = tap_activ(layout, layout.top_cell())
     for placed in placement.rows:
         if placed.row.group.is_pmos:
             box = placed_box(placed)
