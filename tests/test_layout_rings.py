@@ -1,7 +1,5 @@
 import dataclasses
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -15,7 +13,6 @@ from kelcap.layout.rules import RING_ACTIV
 from test_layout import placed_box
 
 CASES = Path(__file__).parent / "cases"
-ROOT = Path(__file__).parent.parent
 HALF = RING_ACTIV // 2
 
 
@@ -292,13 +289,3 @@ def test_compartment_gate_count_is_exact(ccii, extra, passes):
 
 
 # the command
-
-def test_command_prints_the_figures(tmp_path):
-    cell = cells.ccii()
-    path = tmp_path / "ccii.gds"
-    build(cell).write(str(path))
-    run = subprocess.run([sys.executable, "-m", "kelcap.layout.rings", str(path), "ccii"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    figures = dict(line.split() for line in run.stdout.splitlines())
-    assert figures["compartments_found"] == "3" and figures["gates_outside"] == "0"

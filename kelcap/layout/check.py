@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells, kit
+from .. import cells, fingers, kit
 from ..ccii import cap_cmim
-from . import tiler
+from . import rings, tiler
 from .array import side_nm
 from .draw import LayoutError
 
@@ -298,27 +298,80 @@ def array_errors(found, labels, array):
     return errors, figures
 
 
+# the extracted netlist beside the GDS
+
+def _base(net):
+    """The net of a node of an RC-extracted netlist, whose pieces are named NET__piece."""
+    return net.split("__", 1)[0]
+
+
+def extracted_errors(text, found=None, gates=None):
+    """Errors of the extracted netlist against what the GDS check counted.
+
+    found, the units of an array, are held against the netlist's cap_cmim by
+    the pair of nets they join; gates, the gates in a MOS cell, against the
+    netlist's fingers. Both extractions read the same GDS, so a difference
+    means one of them connects the layout otherwise.
+    """
+    try:
+        census = fingers.from_netlist(text)
+    except fingers.CensusError as error:
+        raise CheckError(f"the extracted netlist: {error}") from None
+    errors = []
+    if found is not None:
+        pairs = Counter()
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and kit.CMIM in words:
+                pairs[(_base(words[1]), _base(words[2]))] += 1
+        drawn = Counter((unit.top, unit.bottom) for unit in found)
+        for pair in sorted(set(pairs) | set(drawn)):
+            if pairs[pair] != drawn[pair]:
+                errors.append(f"extraction: {pairs[pair]} cap_cmim on {pair[0]}/{pair[1]} in the netlist, "
+                              f"{drawn[pair]} in the GDS")
+    if gates is not None:
+        netlisted = sum(count for (device, *_), count in census.items() if device != kit.CMIM)
+        if netlisted != gates:
+            errors.append(f"extraction: {netlisted} MOS fingers in the netlist, {gates} gates in the GDS")
+    return errors
+
+
 # the command
 
-def check_cell(name, gds):
-    """Errors and figures of one drawn cell of kelcap.cells."""
+def check_cell(name, gds, extracted=None):
+    """Errors and figures of one drawn cell of kelcap.cells, with its extracted netlist when given."""
     description = cells.get(name)
     layout, cell = read(gds, name)
+    text = None
+    if extracted is not None:
+        try:
+            text = Path(extracted).read_text()
+        except OSError as error:
+            raise CheckError(f"cannot read the extracted netlist {extracted}: {error}") from None
     if isinstance(description, cells.CapArray):
-        return array_errors(units(layout, cell), slot_labels(layout, cell), description)
-    from .rings import expected_rings, ring_errors
-    return ring_errors(layout, cell, expected_rings(description))
+        found = units(layout, cell)
+        errors, figures = array_errors(found, slot_labels(layout, cell), description)
+        if text is not None:
+            errors += extracted_errors(text, found=found)
+        return errors, figures
+    errors, figures = rings.ring_errors(layout, cell, rings.expected_rings(description))
+    if text is not None:
+        errors += extracted_errors(text, gates=figures["gates"])
+    return errors, figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kelcap layout check")
     parser.add_argument("cells", nargs="+", help="cell names of kelcap.cells")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
+    parser.add_argument("--netlist", help="the extracted netlist of the one cell named, counted against the GDS")
     args = parser.parse_args(argv)
+    if args.netlist is not None and len(args.cells) != 1:
+        parser.error("--netlist goes with exactly one cell")
     failed = 0
     for name in args.cells:
         try:
-            errors, figures = check_cell(name, Path(args.gds) / f"{name}.gds")
+            errors, figures = check_cell(name, Path(args.gds) / f"{name}.gds", args.netlist)
         except (CheckError, LayoutError, cells.CellError, KeyError, OSError) as error:
             print(f"kelcap layout check: {name}: {error}", file=sys.stderr)
             failed += 1

@@ -7,15 +7,12 @@ hole around it, and the ring of that hole must be on the bulk net of the
 gate's group, named by the port labels on the metals.
 """
 
-import argparse
-import sys
 from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from .. import kit
-from . import describe
 from .draw import LayoutError, nm
 from .place import centroid_rows
 
@@ -276,26 +273,3 @@ def ring_errors(layout, cell, expected):
                           f"{item.gates} gates of {describe_size(item.size)} and nothing else"
                           + (f" ({', '.join(near)})" if near else ""))
     return errors, counts
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kelcap rings")
-    parser.add_argument("gds")
-    parser.add_argument("cell", help="cell name in kelcap.cells, or a TOML description")
-    args = parser.parse_args(argv)
-    try:
-        expected = expected_rings(describe(args.cell))
-    except LayoutError as error:
-        sys.exit(f"kelcap rings: {error}")
-    layout = db.Layout()
-    layout.read(args.gds)
-    errors, counts = ring_errors(layout, layout.top_cell(), expected)
-    for name, value in counts.items():
-        print(f"{name} {value}")
-    for error in errors:
-        print(error)
-    sys.exit(1 if errors else 0)
-
-
-if __name__ == "__main__":
-    main()
