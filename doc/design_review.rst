@@ -52,9 +52,10 @@ First review
      - No trim arrays. Cint and Ccomp are fixed, with one fractional capacitor each, and the
        sizer picks the unit so the array stays under about 200 units.
      - Partly: ``tests/test_sizing_area.py`` holds the sizer's cell area against the bounding
-       box that the layout generator draws, for the CCII and three other cells, within 5 %. The
-       array's part waits for the tiler (``unbuilt:cell:caparray``), the area row for the
-       integrator.
+       box that the layout generator draws, for the CCII and three other cells, within 5 %.
+       ``tests/test_caparray.py`` holds the drawn array's outline equal to the sizer's array
+       model for its 170 slots, and the design file's array of 174 slots (with the CMFB's four
+       units) within 5 % of it (2.6 % above). The area row waits for the integrator.
    * - 4
      - The CI budget came to 66 to 69 minutes before any fault, and trnoise does not repeat
        under sign-off.
@@ -125,7 +126,11 @@ First review
      - blocker
      - Exact layout check: unit counts, 180° self-symmetry for even counts, assigned centre slots
        for odd and fractional parts.
-     - Pending: the exhaustive swap test on a small array (``unbuilt:flow:layout_check``).
+     - ``tests/test_caparray.py``: on a drawn array of 18 inner slots every one of the 117
+       swaps of two units of different capacitors fails ``kelcap.layout.check``, and every such
+       swap inside a band also fails when drawn and read back from the GDS (a swap across bands
+       cannot be wired, and the tiler refuses it). The ``tiler_swap`` fault of ``signoff run``
+       fails the ``layout_check_caparray`` row.
    * - 12
      - The clock phases added up to 39 ns, and a 128-sample FFT at OSR 64 had one in-band bin.
      - minor
@@ -312,9 +317,9 @@ MIM rules. Rows 13 and 14 shaped the sizer. What the sizer found on the first cu
      - Plates are wired over and under the units. The unit pitch is the tightest that MIM.b,
        MIM.c, Mn.b, Mn.e, Mn.f, TM1.a, TM1.b and the TopVia2 pad allow
        (``kelcap/layout/array.py``).
-     - Partly: ``tests/test_sizing_area.py`` holds the pitch against hand sums of the rules.
-       Pending: the model against the drawn array within 5 %, with the tiler
-       (``unbuilt:cell:caparray``).
+     - ``tests/test_sizing_area.py`` holds the pitch against hand sums of the rules.
+       ``tests/test_caparray.py`` holds the drawn array's outline equal to the model, and the
+       array passes the kit's deck in ``signoff run`` at that pitch (``doc/caparray.rst``).
    * - 16
      - Cascodes on the Z outputs leave 37 to 142 mV too little headroom at 1.08 V, at ss and
        −40 °C and at ff and 125 °C with Z at 0.4 and 0.8 V. Source degeneration of about 80 mV,
@@ -368,8 +373,9 @@ second cut and to the noise bench, and come into this table with them.
        from a tie.
      - ``tests/test_layout.py``: every device in a closed hole of the tap Activ, the three pairs
        each alone in theirs, an opened ring found, every PMOS diffusion within 20 µm of a tie;
-       the kit's deck clean on two described cells. The GDS-only layout check comes with the
-       tiler (``unbuilt:flow:layout_check``).
+       the kit's deck clean on two described cells. ``kelcap.layout.check`` holds the same from
+       the GDS alone in ``signoff run`` (row ``layout_check_ccii``), and
+       ``tests/test_layout_rings.py`` fails it with one ring opened by 5 nm.
 
 Noise counting
 --------------

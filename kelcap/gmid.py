@@ -70,10 +70,14 @@ class GmidError(ValueError):
 
 # sweeps
 
+# cells sized from these tables; the switches have tables of their own in kelcap.switches
+TABLE_CELLS = ("ccii",)
+
+
 def finger_widths(cell_names=None):
-    """(device, finger width) of every device group of the drawn cells."""
+    """(device, finger width) of every device group of the cells sized from the tables."""
     found = set()
-    for name in cell_names or cells.CELLS:
+    for name in cell_names or TABLE_CELLS:
         for group in cells.get(name).groups:
             found.add((group.device, round(group.finger_w, 3)))
     return tuple(sorted(found))

@@ -24,7 +24,9 @@ def test_census_counts_dummies_and_devices():
     census = fingers.from_netlist(netlist.subckt(cell))
     dummies = sum(len(placed.row.dummies()) for placed in layout.plan(cell).rows)
     assert dummies > 0
-    assert sum(census.values()) == sum(mos.fingers for group in cell.groups for mos in group.devices) + dummies
+    fingers_netlisted = sum(count for (device, *_), count in census.items() if device != kit.CMIM)
+    assert fingers_netlisted == sum(mos.fingers for group in cell.groups for mos in group.devices) + dummies
+    assert [(key, count) for key, count in census.items() if key[0] == kit.CMIM] == [((kit.CMIM, 12.0, 12.0), 1)]
 
 
 def test_other_fingers_in_netlist_fail(drawn):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kelcap import cells, design, fingers, layout, netlist
+from kelcap import cells, design, fingers, kit, layout, netlist
 from kelcap.sizing import circuit, deck, model, optimise, rows as rowmod, settling
 
 from benchrun import run_on_cell
@@ -129,6 +129,9 @@ def test_the_cell_is_built_from_the_design_file():
     for placed in layout.plan(cell).rows:
         group = placed.row.group
         expected[group.device, group.finger_w, group.length] += len(placed.row.dummies())
+    # and the caps at the design file's sides
+    for name, (width, length) in sizes["caps"].items():
+        expected[kit.CMIM, width, length] += 1
     assert fingers.from_netlist(netlist.subckt(cell)) == expected
 
 

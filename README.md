@@ -3,8 +3,8 @@
 kelcap sizes switched-capacitor integrators and filters on IHP SG13G2 with the 1.2 V sg13_lv
 devices and builds the chosen design as transistors and cap_cmim capacitors. Its first block is
 the fully differential CCII integrator of the CCII thesis, used as the first integrator of a
-second-order delta-sigma modulator clocked at 25 MHz. The first drawn cell is its class-AB CCII
-(`doc/ccii.rst`).
+second-order delta-sigma modulator clocked at 25 MHz. The drawn cells are its class-AB CCII
+(`doc/ccii.rst`) and the array that holds every capacitor of both halves (`doc/caparray.rst`).
 
 ## On a fresh machine
 
@@ -44,12 +44,14 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Sizing | `make size` (`python3 -m kelcap size`, then `python3 -m kelcap.sizing.deck`) | printed: the design, its predicted rows and noise parts at every corner, the CCII's targets and the noise-area trade-off; `data/design/integrator.toml`, `doc/sizing/` and the benches' design parameters `benches/design.sp` (committed, generated) |
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
+| Layout check | `python3 -m kelcap.layout.check CELL` | printed: the tap rings of a MOS cell, or the dummy ring, unit counts and centroids of a cap array, with the errors found; `signoff run` runs it on every drawn cell |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
 | Wiring capacitance | `make wiring` | printed: the wiring capacitance of X, GA, GN, Z and D2 in the last sign-off's extraction |
 
 `make` builds netlists and layouts. CI runs every generator of a committed file and fails when
 the file it writes differs from the committed one. `python3 -m kelcap.fingers NETLIST GDS` compares the fingers
-of a netlist with the gates of a layout by device kind, finger width and length.
+of a netlist with the gates of a layout by device kind, finger width and length, and its
+cap_cmim with the MIMs by width and length.
 `make wiring` (`python3 -m kelcap.wiring`) reads the Cw lines of a netlist extracted by Magic
 and prints each net's wiring capacitance to VSS and to its largest coupling partners. It fails
 when the sum of every Cw line is more than 0.5 % away from `ccii.wiring_fF` of signoff's
@@ -67,6 +69,12 @@ fingers and the sizer's area, so the three cannot drift apart. The first cut's C
 650.7 µm² compactly (`ccii.area_um2` of `signoff run`), where its first drawing, with every row
 in its own ring in one column, took 4148.6 µm² (`doc/ccii.rst`, "Layout"). The second cut, with
 its larger pair, tail and mirror, takes 1423.9 µm².
+
+`kelcap.layout.tiler` draws the capacitor array: every capacitor of both halves in one grid of
+cap_cmim units, each common centroid under a 180 degree turn, odd units and fractional parts
+in the slots nearest the centre, a ring of dummies on VSS, and the plates wired over the units
+in TopMetal2 and under them in Metal4 and Metal3, with no channel between columns. Its outline
+equals the sizer's array model (21,557.4 µm² for the built design, `caparray.area_um2`).
 
 ## Layout of the repository
 
