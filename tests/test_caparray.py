@@ -9,7 +9,7 @@ import pytest
 
 import drcrun
 
-from kelcap import cells, design, fingers, kit, netlist
+from kelcap import cells, design, fingers, netlist
 from kelcap.ccii import cap_cmim
 from kelcap.layout import LayoutError, tiler
 from kelcap.layout import check as layout_check

@@ -1,7 +1,6 @@
 """Layout check from the GDS alone: the cap arrays' units, ring and centroids, and the MOS cells' tap rings."""
 
 import argparse
-import math
 import sys
 from collections import Counter
 from dataclasses import dataclass

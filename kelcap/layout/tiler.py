@@ -1,21 +1,5 @@
-"""Common-centroid cap_cmim arrays: slots for every unit, the wiring over and under them, and the drawing.
+"""Common-centroid cap_cmim arrays: the slot of every unit, the wiring over and under the units, and the drawing."""
 
-Each band of the description takes whole rows, the innermost band the middle
-rows and every other band the rows above and below it. A unit and its image
-under a 180 degree turn about the array centre always belong to the same
-capacitor. Odd units and fractional parts take the slots nearest the centre,
-the P half's in the upper one of each turned pair. Every row carries two
-TopMetal2 tracks, the P top plates on the upper one and the N top plates on
-the lower one, so a row holds at most two top-plate nets and a band holds the
-two halves of one capacitor. The P tracks leave to the left and the N tracks
-to the right, onto TopMetal2 spines over the ring columns, the innermost
-band's spine nearest the units. Bottom plates reach Metal4 tracks under each
-row through Via4 and Metal3 spines under the array. Dummies tie their top
-plate to their bottom plate through a TopVia1 beside a MIM drawn 0.84 um short
-on that side, so the ring needs no TopMetal2.
-"""
-
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -43,7 +27,6 @@ TIE_BACK = 840
 TIE_VIA_SPACE = 600
 
 DUMMY = ""
-KINDS = ("unit", "odd", "fraction", "dummy")
 
 
 @dataclass(frozen=True)
@@ -238,7 +221,7 @@ def _box(canvas, layer, x0, y0, x1, y1):
 
 
 def draw_unit(canvas, shape, x, y, width, side):
-    """MIM of width x side centred on (x, y), its Metal5 plate, and the TopVia1 under its top-plate pad."""
+    """A MIM of width x side centred on (x, y) and its Metal5 plate."""
     left, bottom = x - _half(width), y - _half(side)
     canvas.box("MIM", left, bottom, left + width, bottom + side)
     half = shape.plate // 2
