@@ -4,6 +4,9 @@ CELLS = ccii
 
 all: netlists layouts
 
+# the path switch with its clock inverter
+CELLS += tgate
+
 netlists: $(CELLS:%=build/netlist/%.spice)
 
 layouts: $(CELLS:%=build/gds/%.gds)

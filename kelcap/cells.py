@@ -177,3 +177,44 @@ def get(name):
         return CELLS[name]()
     except KeyError:
         raise KeyError(f"no cell {name!r}; known: {', '.join(CELLS)}") from None
+
+
+# the path switch
+
+def tgate(sizes=None):
+    """Transmission gate between A and B, closed while CK is high.
+
+    MN and MP are the path switch of the design file at the switch length.
+    The clock inverter MNI and MPI makes CKB for MP's gate, sized by the
+    sizer's own rule for the inverter of a switch.
+    """
+    # imported here, because kelcap.gmid imports this module
+    from . import switches
+    from .sizing import supply
+
+    if sizes is None:
+        sizes = design.load().switch
+    try:
+        gate = switches.Gate(float(sizes["finger_w"]), sizes["nmos"], sizes["pmos"])
+        inverter = supply.inverter_for(gate)
+    except (KeyError, TypeError, ValueError) as error:
+        raise CellError(f"tgate sizes are incomplete or garbled: {error!r}") from None
+
+    def row(name, device, finger_w, source, mos):
+        return Group(name, device, finger_w=finger_w, length=switches.LENGTH, source=source,
+                     devices=(mos,), matched=False)
+
+    groups = (
+        row("switch_n", kit.NMOS, gate.finger_w, "B", Mos("MN", "A", "CK", gate.nmos)),
+        row("switch_p", kit.PMOS, gate.finger_w, "B", Mos("MP", "A", "CKB", gate.pmos)),
+        row("inverter_n", kit.NMOS, inverter.finger_w, "VSS", Mos("MNI", "CKB", "CK", inverter.nmos)),
+        row("inverter_p", kit.PMOS, inverter.finger_w, "VDD", Mos("MPI", "CKB", "CK", inverter.pmos)),
+    )
+    floorplan = (
+        (Compartment(("MP",)), Compartment(("MPI",))),
+        (Compartment(("MN",)), Compartment(("MNI",))),
+    )
+    return Cell("tgate", ports=("A", "B", "CK", "VDD", "VSS"), groups=groups, floorplan=floorplan)
+
+
+CELLS["tgate"] = tgate
