@@ -1,17 +1,32 @@
+import dataclasses
+import math
 import tomllib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from kelcap import cells, design, fingers, kit, layout, netlist, switches
+from kelcap import cells, design, fingers, kit, layout, netlist, spice, switches
 from kelcap.sizing import supply
 
+from benchrun import bench_lines, run_on_cell, run_on_stand_in, title
 from test_layout import compartment_of, holes, placed_box, tap_region
+
+ROOT = Path(__file__).parent.parent
+BENCH = "tgate_ron.sp"
+FIGURES = ("ron_max_ohm", "ron_vcm_ohm", "ron_worst_ohm", "charge_fc")
 
 
 def built_gate():
     sizes = design.load().switch
     return switches.Gate(sizes["finger_w"], sizes["nmos"], sizes["pmos"])
+
+
+def spec_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "integrator.toml").read_text())["spec"]
+    (row,) = [row for row in rows if row["name"] == name]
+    assert row["cell"] == "tgate" and row["figure"].startswith("tgate_ron.")
+    return row
 
 
 # the cell from the design file
@@ -122,3 +137,110 @@ def test_an_opened_ring_is_found(drawn):
     cut = db.Box(box.left - 900, box.center().y - 200, box.left - 200, box.center().y + 200)
     found = [compartment_of(placement, hole) for hole in holes(tap_region(loaded) - db.Region(cut))]
     assert {"MN"} not in found
+
+
+# the bench on a stand-in
+
+def stand_in(tmp_path, **params):
+    text, _ = run_on_stand_in(BENCH, "tgate_stand_in.spice", params, tmp_path)
+    return spice.figures(text, FIGURES)
+
+
+def test_a_plain_resistance_reads_alike_everywhere(tmp_path):
+    figures = stand_in(tmp_path, r_base=75)
+    for name in ("ron_max_ohm", "ron_vcm_ohm", "ron_worst_ohm"):
+        assert figures[name] == pytest.approx(75, rel=1e-3), name
+    assert figures["charge_fc"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("peak", [0.45, 0.75])
+def test_the_worst_is_found_on_either_side_of_vcm(peak, tmp_path):
+    figures = stand_in(tmp_path, r_base=50, r_bump=30, r_peak=peak)
+    assert figures["ron_max_ohm"] == pytest.approx(80, rel=1e-3)
+    assert figures["ron_worst_ohm"] == pytest.approx(80, rel=1e-3)
+    assert figures["ron_vcm_ohm"] == pytest.approx(50, rel=1e-3)
+
+
+def test_a_peak_outside_the_range_counts_only_in_the_worst(tmp_path):
+    figures = stand_in(tmp_path, r_base=50, r_bump=30, r_peak=0.3, r_width=0.05)
+    # the range's worst is its lower end, 0.1 V or two widths from the peak
+    assert figures["ron_max_ohm"] == pytest.approx(50 + 30 * math.exp(-4), rel=1e-3)
+    assert figures["ron_worst_ohm"] == pytest.approx(80, rel=1e-3)
+
+
+def coupling_for(charge_fc):
+    """Coupling capacitance from a clock edge of VDD to 1 pF that leaves charge_fc once the switch opens at VDD/2."""
+    step = kit.corner("tt").vdd / 2
+    volts = abs(charge_fc) * 1e-15 / 1e-12
+    return volts * 1e-12 / (step - volts)
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_charge_keeps_its_sign_either_side_of_the_row(scale, sign, tmp_path):
+    row = spec_row("tgate_charge")
+    limit = row["max"] if sign > 0 else row["min"]
+    assert limit * sign > 0
+    wanted = scale * limit
+    coupling = "c_complement" if sign > 0 else "c_clock"
+    figures = stand_in(tmp_path, r_base=0.01, **{coupling: coupling_for(wanted)})
+    assert figures["charge_fc"] == pytest.approx(wanted, rel=2e-3)
+    assert (row["min"] <= figures["charge_fc"] <= row["max"]) == (scale < 1)
+
+
+@pytest.mark.parametrize("scale", [0.998, 1.002])
+@pytest.mark.parametrize("name, peak", [("tgate_ron_max", 0.45), ("tgate_ron_vcm", 0.6)])
+def test_resistance_either_side_of_the_row(name, peak, scale, tmp_path):
+    row = spec_row(name)
+    figure = row["figure"].split(".", 1)[1]
+    figures = stand_in(tmp_path, r_base=10, r_bump=scale * row["max"] - 10, r_peak=peak)
+    assert figures[figure] == pytest.approx(scale * row["max"], rel=5e-4)
+    assert (figures[figure] <= row["max"]) == (scale < 1)
+
+
+def test_the_bench_without_a_cell_fails(tmp_path):
+    loaded = kit.load()
+    deck = "\n".join([title(BENCH), spice.header(loaded, kit.corner("tt")), *bench_lines(BENCH)])
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, loaded, folder=tmp_path)
+
+
+def test_a_cell_with_a_port_missing_fails(tmp_path):
+    cell = cells.tgate()
+    short = dataclasses.replace(cell, ports=cell.ports[:-1])
+    with pytest.raises(spice.SpiceError):
+        run_on_cell(BENCH, short, tmp_path)
+
+
+# the bench on the schematic against the switch table, a simulation of its own
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    return run_on_cell(BENCH, cells.tgate(), tmp_path_factory.mktemp("tgate_ron"))
+
+
+def test_the_bench_reads_the_switch_table(schematic):
+    gate = built_gate()
+    table = switches.load("tt")
+    assert schematic["ron_vcm_ohm"] == pytest.approx(table.resistance(gate, 0.6), rel=0.02)
+    assert schematic["ron_max_ohm"] == pytest.approx(table.worst_resistance(gate, 0.4, 0.8)[0], rel=0.02)
+
+
+def swapped_clock(cell):
+    gates = {"MN": "CKB", "MP": "CK"}
+    groups = tuple(dataclasses.replace(group, devices=tuple(
+        dataclasses.replace(mos, gate=gates.get(mos.name, mos.gate)) for mos in group.devices))
+        for group in cell.groups)
+    return dataclasses.replace(cell, groups=groups)
+
+
+@pytest.mark.parametrize("wrong", ["half", "swapped"])
+def test_a_wrong_gate_misses_the_table(wrong, tmp_path):
+    gate = built_gate()
+    if wrong == "half":
+        cell = cells.tgate({"finger_w": gate.finger_w, "nmos": gate.nmos // 2, "pmos": gate.pmos // 2})
+    else:
+        cell = swapped_clock(cells.tgate())
+    figures = run_on_cell(BENCH, cell, tmp_path)
+    # a closed gate of half the fingers reads twice the table, an open one leakage of either sign
+    assert figures["ron_vcm_ohm"] != pytest.approx(switches.load("tt").resistance(gate, 0.6), rel=0.5)
