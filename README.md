@@ -68,6 +68,16 @@ fingers and the sizer's area, so the three cannot drift apart. The first cut's C
 in its own ring in one column, took 4148.6 µm² (`doc/ccii.rst`, "Layout"). The second cut, with
 its larger pair, tail and mirror, takes 1423.9 µm².
 
+## Transmission gate
+
+`cells.tgate` draws the built design's path switch, a transmission gate of 32 NMOS and 64 PMOS
+fingers of 2 um with its clock inverter, from the design file's `switch` entry. Its bench
+`tgate_ron` reads the on-resistance against the node voltage and the charge the gate leaves on
+1 pF as it opens. At VCM and tt the schematic reads 73.3 ohm, the switch table's value, and the
+extracted cell 81.7 ohm (`signoff sim signoff/integrator.toml tgate_ron`, with and without
+`--schematic`). The design note "The transmission gate" gives the figures at the three corners
+and what is still open.
+
 ## Layout of the repository
 
 | Path | Content |
