@@ -1,8 +1,10 @@
 # kelcap build: netlists and layouts from the cell descriptions, then sign-off
 PYTHON ?= python3
-CELLS = ccii caparray
+CELLS = ccii caparray tgate
 
 all: netlists layouts
+
+# the path switch with its clock inverter
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 

@@ -76,6 +76,16 @@ in the slots nearest the centre, a ring of dummies on VSS, and the plates wired 
 in TopMetal2 and under them in Metal4 and Metal3, with no channel between columns. Its outline
 equals the sizer's array model (21,557.4 µm² for the built design, `caparray.area_um2`).
 
+## Transmission gate
+
+`cells.tgate` draws the built design's path switch, a transmission gate of 32 NMOS and 64 PMOS
+fingers of 2 um with its clock inverter, from the design file's `switch` entry. Its bench
+`tgate_ron` reads the on-resistance against the node voltage and the charge the gate leaves on
+1 pF as it opens. At VCM and tt the schematic reads 73.3 ohm, the switch table's value, and the
+extracted cell 81.7 ohm (`signoff sim signoff/integrator.toml tgate_ron`, with and without
+`--schematic`). The design note "The transmission gate" gives the figures at the three corners
+and what is still open.
+
 ## Layout of the repository
 
 | Path | Content |
