@@ -7,10 +7,11 @@ import klayout.db as db
 import pytest
 
 from kelcap import cells, design, fingers, kit, layout, netlist, spice, switches
+from kelcap.layout.rings import holes, tap_activ
 from kelcap.sizing import supply
 
 from benchrun import bench_lines, run_on_cell, run_on_stand_in, title
-from test_layout import compartment_of, holes, placed_box, tap_region
+from test_layout import compartment_of, placed_box
 
 ROOT = Path(__file__).parent.parent
 BENCH = "tgate_ron.sp"
@@ -126,7 +127,7 @@ def test_netlist_and_layout_agree(drawn):
 def test_every_device_sits_in_a_closed_ring_of_its_own(drawn):
     cell, _, loaded = drawn
     placement = layout.plan(cell)
-    found = [compartment_of(placement, hole) for hole in holes(tap_region(loaded))]
+    found = [compartment_of(placement, hole) for hole in holes(tap_activ(loaded, loaded.top_cell()))]
     assert sorted(sorted(names) for names in found if names) == [["MN"], ["MNI"], ["MP"], ["MPI"]]
 
 
@@ -135,7 +136,7 @@ def test_an_opened_ring_is_found(drawn):
     placement = layout.plan(cell)
     box = placed_box(next(placed for placed in placement.rows if "MN" in placed.row.devices))
     cut = db.Box(box.left - 900, box.center().y - 200, box.left - 200, box.center().y + 200)
-    found = [compartment_of(placement, hole) for hole in holes(tap_region(loaded) - db.Region(cut))]
+    found = [compartment_of(placement, hole) for hole in holes(tap_activ(loaded, loaded.top_cell()) - db.Region(cut))]
     assert {"MN"} not in found
 
 
