@@ -173,6 +173,11 @@ above the drawn array.
      - 631.9
      - substrate 135.3
 
+DRC, LVS and extraction of the array cost little: ``signoff run --only drc,lvs,pex`` took 11.2 s
+with the CCII and the array against 11.0 s with the CCII alone (medians of three whole-process
+runs each, pinned to two cores). Of the design file's other design, the area design, the tiler's
+bands need 1.6 % more outline than the model's least grid (13,184.7 against 12,981.0 µm²).
+
 The two halves see the same wiring within 1 %. INT carries 137 fF against Cint's 7.08 pF, 1.9 %,
 and 54.5 fF of it couples to the other half's INT; both move the integrator's coefficient and
 are left to the predistortion of memory compensation. X carries 47 fF beside Cin's 1.78 pF.

@@ -338,6 +338,16 @@ def test_sizer_array_area_within_five_percent(built):
     assert abs(predicted / drawn - 1) <= 0.05
 
 
+@pytest.mark.parametrize("name", sorted(design.load().designs))
+def test_every_design_tiles_within_five_percent_of_the_model(name):
+    """The tiler's bands may need more rows than the model's least grid; the area design's needs 1.6 % more."""
+    array = cells.caparray(design.load().designs[name])
+    slots = sum(cap.units + (1 if cap.fraction > 0 else 0) for cap in array.caps)
+    drawn, model = tiler.area_um2(array), area.array(slots, array.side).area
+    print(f"{name}: tiled {drawn:.1f} um2, model {model:.1f} um2")
+    assert model <= drawn <= 1.05 * model
+
+
 def test_small_array_is_clean_in_the_kit_decks(small, tmp_path):
     path, _, _ = small
     for name, (deck, options) in drcrun.DECKS.items():

@@ -96,13 +96,13 @@ and what is still open.
 | `data/modulator/` | the coefficient sets of Table 4.2 with the thesis's swings, and the chosen set |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
-| `tests/` | pytest, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
+| `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (files from elsewhere) and `faults/` (the planted faults' patches) |
 | `doc/` | design notes and the review table |
 
 ## Device tables
 
-`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the finger width of every drawn
-device group and at the three corners and five crossings, and stores one table per device, finger
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the finger width of every device
+group of the CCII, the cell sized from them, and at the three corners and five crossings, and stores one table per device, finger
 width and corner in `data/gmid/`. Each length is swept with two and with four fingers. The
 tables keep the difference per finger, plus the fringe part of the overlap capacitances, which
 does not grow with the finger count. So a look-up scaled to any even finger count matches the
