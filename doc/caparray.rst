@@ -154,7 +154,7 @@ The array passes DRC, LVS and RC extraction in ``signoff run``. Its outline, 21,
 array model counts the CMFB's four units as well, 174 slots, and gives 22,126.6 µm², 2.6 %
 above the drawn array.
 
-.. list-table:: Wiring capacitance of the array's nets after extraction (``python3 -m kelcap.wiring``)
+.. list-table:: Wiring capacitance of the array's nets (``python3 -m kelcap.wiring`` on the netlist that ``signoff run --only drc,lvs,pex`` extracted)
    :header-rows: 1
 
    * - Net
@@ -173,11 +173,11 @@ above the drawn array.
      - 631.9
      - substrate 135.3
 
+The two halves see the same wiring within 1 %. INT carries 137 fF against Cint's 7.08 pF, 1.9 %,
+and 54.5 fF of it couples to the other half's INT; both move the integrator's coefficient and
+are left to the predistortion of memory compensation. X carries 47 fF beside Cin's 1.78 pF.
+
 DRC, LVS and extraction of the array cost little: ``signoff run --only drc,lvs,pex`` took 11.2 s
 with the CCII and the array against 11.0 s with the CCII alone (medians of three whole-process
 runs each, pinned to two cores). Of the design file's other design, the area design, the tiler's
 bands need 1.6 % more outline than the model's least grid (13,184.7 against 12,981.0 µm²).
-
-The two halves see the same wiring within 1 %. INT carries 137 fF against Cint's 7.08 pF, 1.9 %,
-and 54.5 fF of it couples to the other half's INT; both move the integrator's coefficient and
-are left to the predistortion of memory compensation. X carries 47 fF beside Cin's 1.78 pF.
