@@ -230,18 +230,6 @@ def caparray(entry=None):
     return CapArray("caparray", ("XP", "XN", "SP", "SN", "INTP", "INTN", "VCM", "VSS"), float(side), bands)
 
 
-CELLS = {"ccii": ccii, "caparray": caparray}
-
-
-def get(name):
-    try:
-        return CELLS[name]()
-    except KeyError:
-        raise KeyError(f"no cell {name!r}; known: {', '.join(CELLS)}") from None
-
-
-# the path switch
-
 def tgate(sizes=None):
     """Transmission gate between A and B, closed while CK is high.
 
@@ -278,4 +266,11 @@ def tgate(sizes=None):
     return Cell("tgate", ports=("A", "B", "CK", "VDD", "VSS"), groups=groups, floorplan=floorplan)
 
 
-CELLS["tgate"] = tgate
+CELLS = {"ccii": ccii, "caparray": caparray, "tgate": tgate}
+
+
+def get(name):
+    try:
+        return CELLS[name]()
+    except KeyError:
+        raise KeyError(f"no cell {name!r}; known: {', '.join(CELLS)}") from None
