@@ -112,8 +112,9 @@ columns.
 * A dummy's MIM is drawn 0.84 µm short on its outer side. A second TopVia1 there, 0.6 µm from the
   MIM, ties its top plate to its own Metal5 plate, so the ring needs no TopMetal2.
 
-Magic and netgen accept Via4 under the MIM; Magic's own MIM.i rule would keep it 0.81 µm away,
-and the kit's KLayout deck has no such rule.
+Via4 under the MIM passes the kit's KLayout deck, and Magic extracts the units with their
+plates as drawn, so LVS matches. Magic's own DRC rule MIM.i would keep Via4 0.81 µm from the
+MIM, which signoff does not run on this kit.
 
 Layout check
 ------------

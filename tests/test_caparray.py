@@ -227,12 +227,29 @@ def test_an_inner_unit_missing_fails(small, tmp_path):
 
 def test_fraction_off_its_design_fails(small):
     _, found, labels = small
-    for fraction in (0.49, 0.51):
+    # the drawn part, 3.275 x 6.6 um, holds 0.50022 of a unit; the check allows 0.005 either way
+    drawn = cap_cmim(3.275, 6.6) / cap_cmim(6.6, 6.6)
+
+    def errors_at(fraction):
         wanted = replace(SMALL, bands=(SMALL.bands[0], tuple(replace(cap, fraction=fraction) for cap in SMALL.bands[1])))
         errors, _ = layout_check.array_errors(found, labels, wanted)
-        assert any("CintP's fractional part" in error for error in errors), fraction
-    wanted = replace(SMALL, bands=(SMALL.bands[0], tuple(replace(cap, fraction=0.497) for cap in SMALL.bands[1])))
-    assert layout_check.array_errors(found, labels, wanted)[0] == []
+        return [error for error in errors if "fractional part" in error]
+
+    for offset in (0.0051, -0.0051):
+        assert errors_at(drawn + offset), offset
+    for offset in (0.0049, -0.0049):
+        assert errors_at(drawn + offset) == [], offset
+
+
+def test_special_slot_farther_than_paired_units_fails(small, monkeypatch):
+    _, found, labels = small
+    tiling = tiler.assign(SMALL)
+    odd = next(slot for slot, part in tiling.slots.items() if part == tiler.Slot("CinP", "odd"))
+    corner = next(slot for slot, part in tiling.slots.items() if part == tiler.Slot("CinP", "unit"))
+    far = replace(tiling, slots={**tiling.slots, odd: tiling.slots[corner], corner: tiling.slots[odd]})
+    monkeypatch.setattr(layout_check.tiler, "assign", lambda array: far)
+    errors, _ = layout_check.array_errors(found, labels, SMALL)
+    assert any("CinP's odd slot" in error and "farther from the centre" in error for error in errors)
 
 
 def test_label_off_the_assignment_fails(small):
