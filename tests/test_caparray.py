@@ -365,6 +365,22 @@ def test_every_design_tiles_within_five_percent_of_the_model(name):
     assert model <= drawn <= 1.05 * model
 
 
+def test_a_side_whose_half_plate_is_off_the_grid_draws_on_it(tmp_path):
+    # a 6.605 um unit has a 7.805 um plate, half of which is 3.9025 um
+    odd = replace(SMALL, side=6.605)
+    path = write(odd, tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), box
+    assert checked(odd, path)[0] == []
+    for name, (deck, options) in drcrun.DECKS.items():
+        assert drcrun.markers(drcrun.run(path, "small", tmp_path, name, deck, options)) == [], name
+
+
 def test_small_array_is_clean_in_the_kit_decks(small, tmp_path):
     path, _, _ = small
     for name, (deck, options) in drcrun.DECKS.items():

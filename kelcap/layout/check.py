@@ -205,12 +205,19 @@ def array_errors(found, labels, array):
                 fractions.setdefault(cap.name, []).append((slot, unit))
 
     # counts, fractions and symmetry of each capacitor
+    def nearest(axis, pitch, value):
+        """Grid index of the slot whose plate centre lies within half a pitch of value."""
+        found = min(axis, key=lambda centre: abs(centre - value))
+        if 2 * abs(found - value) >= (pitch or 1):
+            raise KeyError(value)
+        return axis[found]
+
     marks = {}
     for text, x, y in labels:
         parts = text.split()
         try:
             name, kind = parts
-            slot = (rows[y], columns[x])
+            slot = (nearest(rows, pitch_y, y), nearest(columns, pitch_x, x))
         except (ValueError, KeyError):
             errors.append(f"the slot label {text!r} at ({x / 1000:.3f}, {y / 1000:.3f}) um names no slot and part")
             continue

@@ -9,7 +9,7 @@ from . import rules as r
 from .array import pitch_nm, plate_nm, side_nm
 from .draw import Canvas, LayoutError, snap
 
-# row tracks, as offsets from the row centre in nm
+# tracks and spines, in nm
 TM2_WIDTH = 2000
 TM2_SPACE = 2000
 MIN_PITCH = 2 * (TM2_WIDTH + TM2_SPACE)
@@ -192,8 +192,8 @@ class Geometry:
 
     @property
     def outline(self):
-        half = self.plate // 2
-        return (-half, -half, self.x(self.columns) + half, self.y(self.rows) + half)
+        low = -_half(self.plate)
+        return (low, low, self.x(self.columns) + low + self.plate, self.y(self.rows) + low + self.plate)
 
 
 def geometry(array, tiling):
@@ -224,14 +224,19 @@ def draw_unit(canvas, shape, x, y, width, side):
     """A MIM of width x side centred on (x, y) and its Metal5 plate."""
     left, bottom = x - _half(width), y - _half(side)
     canvas.box("MIM", left, bottom, left + width, bottom + side)
-    half = shape.plate // 2
-    canvas.box("Metal5", x - half, y - half, x + half, y + half)
+    draw_plate(canvas, shape, x, y)
+
+
+def draw_plate(canvas, shape, x, y):
+    """The Metal5 plate of the slot at (x, y), on the grid even where half a plate is not."""
+    left, bottom = x - _half(shape.plate), y - _half(shape.plate)
+    canvas.box("Metal5", left, bottom, left + shape.plate, bottom + shape.plate)
 
 
 def draw_dummy(canvas, shape, x, y, toward):
     """A dummy unit whose MIM gives up TIE_BACK on one side, tied to its own plate there."""
     dx, dy = toward
-    half_side, half_plate = _half(shape.side), shape.plate // 2
+    half_side = _half(shape.side)
     left, bottom, right, top = x - half_side, y - half_side, x - half_side + shape.side, y - half_side + shape.side
     if dx > 0:
         right -= TIE_BACK
@@ -242,14 +247,14 @@ def draw_dummy(canvas, shape, x, y, toward):
     else:
         bottom += TIE_BACK
     canvas.box("MIM", left, bottom, right, top)
-    canvas.box("Metal5", x - half_plate, y - half_plate, x + half_plate, y + half_plate)
+    draw_plate(canvas, shape, x, y)
 
     # one TopVia1 on the MIM and one on the plate beside it, under one TopMetal1 pad
     edge = {(1, 0): right, (-1, 0): left, (0, 1): top, (0, -1): bottom}[(dx, dy)]
     step = dx or dy
     inner = edge - step * (r.TOPVIA_IN_MIM + r.TOPVIA // 2)
     outer = edge + step * (TIE_VIA_SPACE + r.TOPVIA // 2)
-    reach = (x if dx else y) + step * half_plate
+    reach = (x if dx else y) + (step * _half(shape.plate) if step < 0 else shape.plate - _half(shape.plate))
     start = inner - step * (r.TOPVIA // 2 + r.TOPVIA_IN_TM1)
     if dx:
         canvas.square("TopVia1", inner, y, r.TOPVIA)
@@ -420,7 +425,7 @@ def build(array, tiling=None):
     for net, xs in spines.items():
         if net in ports:
             x = xs[0]
-            y = (shape.y(-1) + shape.y(tiling.rows)) // 2 if net == array.ground else _middle(wires, "Metal3", net, x)
+            y = snap((shape.y(-1) + shape.y(tiling.rows)) / 2) if net == array.ground else _middle(wires, "Metal3", net, x)
             canvas.box("Metal3.pin", x - 150, y - 150, x + 150, y + 150)
             canvas.text("Metal3.text", net, x, y)
     for (net, x), ys in ends.items():
