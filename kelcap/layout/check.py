@@ -14,7 +14,7 @@ from . import rings, tiler
 from .array import side_nm
 from .draw import LayoutError
 
-# layers joined by the layer between them, from Metal1 up to TopMetal2
+# conductors joined in this order, from Metal1 up to the MIM's bottom plate
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 LABELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 # a fractional part may be off its capacitance by the 5 nm grid of its width
