@@ -25,6 +25,8 @@ VIA3_OFFSET = 205
 # Metal5 keeps 0.6 um from the MIM and its TopMetal1 stays on its own plate
 TIE_BACK = 840
 TIE_VIA_SPACE = 600
+# a dummy inside the array ties to the right
+INNER_TIE = (1, 0)
 
 DUMMY = ""
 
@@ -233,8 +235,8 @@ def draw_plate(canvas, shape, x, y):
     canvas.box("Metal5", left, bottom, left + shape.plate, bottom + shape.plate)
 
 
-def draw_dummy(canvas, shape, x, y, toward):
-    """A dummy unit whose MIM gives up TIE_BACK on one side, tied to its own plate there."""
+def dummy_mim(shape, x, y, toward):
+    """The MIM of a dummy at (x, y), TIE_BACK short on the side it ties towards."""
     dx, dy = toward
     half_side = _half(shape.side)
     left, bottom, right, top = x - half_side, y - half_side, x - half_side + shape.side, y - half_side + shape.side
@@ -246,6 +248,13 @@ def draw_dummy(canvas, shape, x, y, toward):
         top -= TIE_BACK
     else:
         bottom += TIE_BACK
+    return left, bottom, right, top
+
+
+def draw_dummy(canvas, shape, x, y, toward):
+    """A dummy unit tied to its own plate beside the short side of its MIM."""
+    dx, dy = toward
+    left, bottom, right, top = dummy_mim(shape, x, y, toward)
     canvas.box("MIM", left, bottom, right, top)
     draw_plate(canvas, shape, x, y)
 
@@ -401,7 +410,7 @@ def build(array, tiling=None):
         row, column = slot
         x, y = shape.x(column), shape.y(row)
         if part.kind == "dummy":
-            draw_dummy(canvas, shape, x, y, (1, 0))
+            draw_dummy(canvas, shape, x, y, INNER_TIE)
             draw_via4s(canvas, x, y + M4_GROUND)
             continue
         cap = caps[part.cap]
@@ -459,16 +468,19 @@ def units(array, tiling=None):
         number = count[prefix] = count.get(prefix, 0) + 1
         found.append((f"{prefix}_{number}", plus, minus, width / 1000, length / 1000))
 
+    def dummy(toward):
+        left, bottom, right, top = dummy_mim(shape, 0, 0, toward)
+        add("DUM", array.ground, array.ground, right - left, top - bottom)
+
     for slot, part in sorted(tiling.slots.items()):
         if part.kind == "dummy":
-            add("DUM", array.ground, array.ground, shape.side - TIE_BACK, shape.side)
+            dummy(INNER_TIE)
             continue
         cap = caps[part.cap]
         width = fraction_width(cap, array.side) if part.kind == "fraction" else shape.side
         add(cap.name, cap.plus, cap.minus, width, shape.side)
-    for (row, column), (dx, dy) in sorted(ring_slots(tiling).items()):
-        width, length = (shape.side - TIE_BACK, shape.side) if dx else (shape.side, shape.side - TIE_BACK)
-        add("DUM", array.ground, array.ground, width, length)
+    for _, toward in sorted(ring_slots(tiling).items()):
+        dummy(toward)
     return found
 
 
