@@ -266,7 +266,80 @@ def tgate(sizes=None):
     return Cell("tgate", ports=("A", "B", "CK", "VDD", "VSS"), groups=groups, floorplan=floorplan)
 
 
-CELLS = {"ccii": ccii, "caparray": caparray, "tgate": tgate}
+# The buffer's sizes, chosen by hand on the schematic (doc/buffer.rst); the
+# sizer's second pass takes them over.
+BUFFER = {
+    "bias_n": {"length": 1.0, "fingers": {"MB": 4, "MTN": 4, "MBP": 4}},
+    "bias_p": {"length": 1.0, "fingers": {"MPB": 8, "MTP": 8, "MPQ": 4}},
+    "pair_n": {"length": 1.0, "fingers": {"MN1": 2, "MN2": 2}},
+    "pair_p": {"length": 1.0, "fingers": {"MP1": 4, "MP2": 4}},
+    "mirror_p": {"length": 0.5, "fingers": {"MLA": 4, "MLB": 2, "MFB": 2, "MOA": 8}},
+    "mirror_n": {"length": 0.5, "fingers": {"MKA": 4, "MKB": 2, "MFA": 2, "MOB": 8}},
+    "output_p": {"length": 0.5, "fingers": {"MOP": 24}},
+    "output_n": {"length": 0.5, "fingers": {"MON": 8, "MQ": 2}},
+    "refresh": {"length": 0.13, "fingers": {"MSW": 2}},
+    "zero": {"length": 0.3, "fingers": {"MZ": 2}},
+    "caps": {"CB": [14.0, 14.0], "CC": [20.0, 20.0]},
+}
+
+
+def buffer(sizes=None):
+    """Class-AB unity buffer: complementary input pairs, a summing first stage and a push-pull output.
+
+    The NMOS pair MN1 and MN2 and the PMOS pair MP1 and MP2 each compare IN
+    with OUT, and between them they cover IN from 0.4 to 0.8 V. Their drain
+    currents meet on the diodes PA and NA, the flips MFA and MFB turning the
+    second half of each pair, so O1 sees the difference of all four currents
+    however the tails share the input range. O1 drives MOP, and CB carries its
+    swing to MON's gate GN. While P1 is high MSW holds GN at the replica MQ's
+    level, so CB stores the gate offset that gives MON and MOP the replica's
+    current; while P1 is low the output stage is class AB. CC in series with
+    MZ is the Miller network from O1 to OUT.
+    """
+    sizes = BUFFER if sizes is None else sizes
+    try:
+        def row(name, device, finger_w, source, nets, **options):
+            size = sizes[name]
+            fingers = size["fingers"]
+            if set(fingers) != set(nets):
+                raise CellError(f"buffer row {name}: fingers for {sorted(fingers)}, the row holds {sorted(nets)}")
+            devices = tuple(Mos(mos, drain, gate, fingers[mos]) for mos, (drain, gate) in nets.items())
+            return Group(name, device, finger_w=finger_w, length=size["length"], source=source,
+                         devices=devices, **options)
+
+        groups = (
+            row("bias_n", kit.NMOS, 2.0, "VSS", {"MB": ("IBIAS", "IBIAS"), "MTN": ("TN", "IBIAS"), "MBP": ("BP", "IBIAS")}),
+            row("bias_p", kit.PMOS, 2.0, "VDD", {"MPB": ("BP", "BP"), "MTP": ("TP", "BP"), "MPQ": ("VQ", "BP")}),
+            row("pair_n", kit.NMOS, 2.0, "TN", {"MN1": ("PB", "IN"), "MN2": ("PA", "OUT")}),
+            # the PMOS pair's well sits on its own sources, away from the body effect
+            row("pair_p", kit.PMOS, 2.0, "TP", {"MP1": ("NB", "IN"), "MP2": ("NA", "OUT")}, well="TP"),
+            row("mirror_p", kit.PMOS, 1.0, "VDD", {
+                "MLA": ("PA", "PA"), "MLB": ("PB", "PB"), "MFB": ("NA", "PB"), "MOA": ("O1", "PA")}),
+            row("mirror_n", kit.NMOS, 1.0, "VSS", {
+                "MKA": ("NA", "NA"), "MKB": ("NB", "NB"), "MFA": ("PA", "NB"), "MOB": ("O1", "NA")}),
+            row("output_p", kit.PMOS, 2.0, "VDD", {"MOP": ("OUT", "O1")}, matched=False),
+            row("output_n", kit.NMOS, 2.0, "VSS", {"MON": ("OUT", "GN"), "MQ": ("VQ", "VQ")}),
+            row("refresh", kit.NMOS, 0.5, "VQ", {"MSW": ("GN", "P1")}, matched=False),
+            # MZ works as the Miller zero's resistor, on with its gate on VSS
+            row("zero", kit.PMOS, 1.0, "O1", {"MZ": ("CM", "VSS")}, matched=False, well="VDD"),
+        )
+        caps = tuple(Cap(name, plus, minus, *(float(side) for side in sizes["caps"][name]))
+                     for name, plus, minus in (("CB", "GN", "O1"), ("CC", "CM", "OUT")))
+    except (KeyError, TypeError, ValueError) as error:
+        raise CellError(f"buffer sizes are incomplete or garbled: {error!r}") from None
+    floorplan = (
+        (Compartment(("MOP",)), Compartment(("MZ",))),
+        (Compartment(("MPB", "MTP", "MPQ")), Compartment(("MLA", "MLB", "MFB", "MOA"))),
+        (Compartment(("MP1", "MP2"), centroid=True),),
+        (Compartment(("MN1", "MN2"), centroid=True),),
+        (Compartment(("MKA", "MKB", "MFA", "MOB")), Compartment(("MB", "MTN", "MBP"))),
+        (Compartment(("MON", "MQ")), Compartment(("MSW",))),
+    )
+    return Cell("buffer", ports=("IN", "OUT", "P1", "IBIAS", "VDD", "VSS"), groups=groups, caps=caps,
+                floorplan=floorplan)
+
+
+CELLS = {"ccii": ccii, "caparray": caparray, "tgate": tgate, "buffer": buffer}
 
 
 def get(name):
