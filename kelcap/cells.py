@@ -271,15 +271,15 @@ def tgate(sizes=None):
 BUFFER = {
     "bias_n": {"length": 1.0, "fingers": {"MB": 4, "MTN": 4, "MBP": 4}},
     "bias_p": {"length": 1.0, "fingers": {"MPB": 8, "MTP": 8, "MPQ": 4}},
-    "pair_n": {"length": 1.0, "fingers": {"MN1": 2, "MN2": 2}},
-    "pair_p": {"length": 1.0, "fingers": {"MP1": 4, "MP2": 4}},
+    "pair_n": {"length": 0.5, "fingers": {"MN1": 4, "MN2": 4}},
+    "pair_p": {"length": 0.5, "fingers": {"MP1": 8, "MP2": 8}},
     "mirror_p": {"length": 0.5, "fingers": {"MLA": 4, "MLB": 2, "MFB": 2, "MOA": 8}},
-    "mirror_n": {"length": 0.5, "fingers": {"MKA": 4, "MKB": 2, "MFA": 2, "MOB": 8}},
+    "mirror_n": {"length": 1.0, "fingers": {"MKA": 4, "MKB": 2, "MFA": 2, "MOB": 8}},
     "output_p": {"length": 0.5, "fingers": {"MOP": 24}},
     "output_n": {"length": 0.5, "fingers": {"MON": 8, "MQ": 2}},
     "refresh": {"length": 0.13, "fingers": {"MSW": 2}},
     "zero": {"length": 0.3, "fingers": {"MZ": 2}},
-    "caps": {"CB": [14.0, 14.0], "CC": [20.0, 20.0]},
+    "caps": {"CB": [14.0, 14.0], "CC": [23.0, 28.0]},
 }
 
 

@@ -91,6 +91,13 @@ def build(cell):
         canvas.box("Metal3.pin", x - r.TRUNK // 2, y - r.TRUNK // 2, x + r.TRUNK // 2, y + r.TRUNK // 2)
         canvas.text("Metal3.text", port, x, y)
 
+    # A well on an inner net carries a text without a pin, so the ring check
+    # can name its net while LVS still sees no port there.
+    inner = sorted({group.well for group in cell.groups if group.well and group.well not in cell.ports})
+    for net in inner:
+        x, y0, y1 = placement.trunks[net]
+        canvas.text("Metal3.text", net, x, (y0 + y1) // 2 // r.GRID * r.GRID)
+
     canvas.box("prBoundary", *placement.outline)
     return layout
 
