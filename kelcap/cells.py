@@ -278,12 +278,12 @@ BUFFER = {
     "output_p": {"length": 0.5, "fingers": {"MOP": 24}},
     "output_n": {"length": 0.5, "fingers": {"MON": 8, "MQ": 2}},
     "refresh": {"length": 0.13, "fingers": {"MSW": 2}},
-    "zero": {"length": 0.3, "fingers": {"MZ": 2}},
-    "caps": {"CB": [14.0, 14.0], "CC": [23.0, 28.0]},
+    "zero": {"length": 0.3, "fingers": {"MZ": 4}},
+    "caps": {"CB": [14.0, 14.0], "CC": [23.0, 32.0]},
 }
 
 
-def buffer(sizes=None):
+def buffer(sizes=None, open_loop=False):
     """Class-AB unity buffer: complementary input pairs, a summing first stage and a push-pull output.
 
     The NMOS pair MN1 and MN2 and the PMOS pair MP1 and MP2 each compare IN
@@ -295,8 +295,12 @@ def buffer(sizes=None):
     level, so CB stores the gate offset that gives MON and MOP the replica's
     current; while P1 is low the output stage is class AB. CC in series with
     MZ is the Miller network from O1 to OUT.
+
+    With open_loop the gates of MN2 and MP2 go to a port FB instead of OUT,
+    so a probe can break the loop there.
     """
     sizes = BUFFER if sizes is None else sizes
+    feedback = "FB" if open_loop else "OUT"
     try:
         def row(name, device, finger_w, source, nets, **options):
             size = sizes[name]
@@ -310,9 +314,9 @@ def buffer(sizes=None):
         groups = (
             row("bias_n", kit.NMOS, 2.0, "VSS", {"MB": ("IBIAS", "IBIAS"), "MTN": ("TN", "IBIAS"), "MBP": ("BP", "IBIAS")}),
             row("bias_p", kit.PMOS, 2.0, "VDD", {"MPB": ("BP", "BP"), "MTP": ("TP", "BP"), "MPQ": ("VQ", "BP")}),
-            row("pair_n", kit.NMOS, 2.0, "TN", {"MN1": ("PB", "IN"), "MN2": ("PA", "OUT")}),
+            row("pair_n", kit.NMOS, 2.0, "TN", {"MN1": ("PB", "IN"), "MN2": ("PA", feedback)}),
             # the PMOS pair's well sits on its own sources, away from the body effect
-            row("pair_p", kit.PMOS, 2.0, "TP", {"MP1": ("NB", "IN"), "MP2": ("NA", "OUT")}, well="TP"),
+            row("pair_p", kit.PMOS, 2.0, "TP", {"MP1": ("NB", "IN"), "MP2": ("NA", feedback)}, well="TP"),
             row("mirror_p", kit.PMOS, 1.0, "VDD", {
                 "MLA": ("PA", "PA"), "MLB": ("PB", "PB"), "MFB": ("NA", "PB"), "MOA": ("O1", "PA")}),
             row("mirror_n", kit.NMOS, 1.0, "VSS", {
@@ -335,8 +339,8 @@ def buffer(sizes=None):
         (Compartment(("MKA", "MKB", "MFA", "MOB")), Compartment(("MB", "MTN", "MBP"))),
         (Compartment(("MON", "MQ")), Compartment(("MSW",))),
     )
-    return Cell("buffer", ports=("IN", "OUT", "P1", "IBIAS", "VDD", "VSS"), groups=groups, caps=caps,
-                floorplan=floorplan)
+    ports = ("IN", "FB", "OUT", "P1", "IBIAS", "VDD", "VSS") if open_loop else ("IN", "OUT", "P1", "IBIAS", "VDD", "VSS")
+    return Cell("buffer_open" if open_loop else "buffer", ports=ports, groups=groups, caps=caps, floorplan=floorplan)
 
 
 CELLS = {"ccii": ccii, "caparray": caparray, "tgate": tgate, "buffer": buffer}
