@@ -30,8 +30,10 @@ First review
        amplifier and a common-source pair, so no two gate drops are stacked (``doc/ccii.rst``).
      - Covered for the CCII: ``make headroom`` regenerates the table in CI and the committed copy
        must match; ``tests/test_headroom.py`` checks a stack sum against a hand sum of measured
-       drops. Not yet covered for the buffer: its DC bench is pending
-       (``unbuilt:bench:buffer_dc``), and so is the swing bench.
+       drops. The complementary buffer's stacks are in the same table, and the same test file
+       holds each of them against the drawn cell's own operating point at tt. Not yet covered
+       for the buffer: its DC bench is pending (``unbuilt:bench:buffer_dc``), and so is the
+       swing bench.
    * - 2
      - Z-port current noise integrated on Cint for all of φ1 gives about 376 µV referred to the
        input, thirty times kT/Cin.

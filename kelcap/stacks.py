@@ -14,9 +14,12 @@ X_EXCURSION = 0.16
 X_RANGE = (round(VCM - X_EXCURSION, 3), round(VCM + X_EXCURSION, 3))
 SWING = (0.4, 0.8)
 BIAS = 10e-6
+BUFFER_BIAS = 5e-6
 
 TYPES = {"nmos": kitmod.NMOS, "pmos": kitmod.PMOS}
 QUANTITIES = ("vgs", "vdsat", "node")
+# a need that is the node's own level with nothing holding it
+REST = "rest"
 MEASURED = ("vgs", "vds", "vdss", "vth", "ids")
 RAILS = {"VDD": "vdd", "VSS": "0"}
 
@@ -47,6 +50,7 @@ class Device:
     gate: str
     source: str
     current: float | None
+    well: str = ""
 
     @property
     def model(self):
@@ -54,6 +58,8 @@ class Device:
 
     @property
     def bulk(self):
+        if self.well:
+            return self.well
         return "VSS" if self.type == "nmos" else "VDD"
 
     def pins(self):
@@ -83,6 +89,7 @@ class Stack:
     sources: tuple
     floor: tuple
     ceiling: tuple
+    at_edges: bool = False
 
     def device(self, name):
         for device in self.devices:
@@ -101,6 +108,7 @@ class Candidate:
     name: str
     title: str
     stacks: tuple
+    cell: str = "ccii"
 
     def stack(self, name):
         for stack in self.stacks:
@@ -180,7 +188,13 @@ def roles(cell=None):
 
 
 def quiescent(cell):
-    """Quiescent drain currents of the drawn CCII, scaled from the bias diode."""
+    """Quiescent drain currents of a drawn cell, scaled from its bias diode by finger ratios."""
+    if cell.name == "buffer":
+        return buffer_quiescent(cell)
+    return ccii_quiescent(cell)
+
+
+def ccii_quiescent(cell):
     def fingers(name):
         return cell.device(name)[1].fingers
 
@@ -192,6 +206,29 @@ def quiescent(cell):
         "M3": tail / 2, "M4": mirrored, "M5": tail / 2 - mirrored,
         "MN": output, "MNZ": output * fingers("MNZ") / fingers("MN"),
         "MP": output, "MPZ": output * fingers("MPZ") / fingers("MP"),
+    }
+
+
+def buffer_quiescent(cell, bias=BUFFER_BIAS):
+    """The buffer's drain currents at rest with ideal mirrors, the pairs evenly split."""
+    def ratio(name, reference):
+        return cell.device(name)[1].fingers / cell.device(reference)[1].fingers
+
+    tail_n = bias * ratio("MTN", "MB")
+    bias_p = bias * ratio("MBP", "MB")
+    tail_p = bias_p * ratio("MTP", "MPB")
+    replica = bias_p * ratio("MPQ", "MPB")
+    side_n, side_p = tail_n / 2, tail_p / 2
+    flip_a = side_p * ratio("MFA", "MKB")
+    flip_b = side_n * ratio("MFB", "MLB")
+    output = replica * ratio("MON", "MQ")
+    return {
+        "MB": bias, "MTN": tail_n, "MBP": bias_p, "MPB": bias_p, "MTP": tail_p, "MPQ": replica,
+        "MN1": side_n, "MN2": side_n, "MP1": side_p, "MP2": side_p,
+        "MLB": side_n, "MKB": side_p, "MFA": flip_a, "MFB": flip_b,
+        "MLA": side_n + flip_a, "MKA": side_p + flip_b,
+        "MOA": (side_n + flip_a) * ratio("MOA", "MLA"), "MOB": (side_p + flip_b) * ratio("MOB", "MKA"),
+        "MQ": replica, "MON": output, "MOP": output,
     }
 
 
@@ -208,7 +245,7 @@ def parse_term(text, where):
     return Term(ref, quantity, sign)
 
 
-def parse_device(entry, where, cell, role_table):
+def parse_device(entry, where, cell, role_table, currents):
     try:
         name = entry["name"]
         pins = entry["pins"].split()
@@ -222,14 +259,23 @@ def parse_device(entry, where, cell, role_table):
         try:
             group, mos = cell.device(entry["cell"])
         except KeyError:
-            raise HeadroomError(f"{where}: the CCII has no device {entry['cell']!r}") from None
+            raise HeadroomError(f"{where}: the {cell.name} has no device {entry['cell']!r}") from None
         kind = "nmos" if group.device == kitmod.NMOS else "pmos"
         geometry = (group.finger_w, group.length)
         fingers = mos.fingers
         if current == "quiescent":
-            current = quiescent(cell).get(entry["cell"])
+            if entry["cell"] not in currents:
+                raise HeadroomError(f"{where}: no quiescent current for {entry['cell']!r}")
+            current = currents[entry["cell"]]
+        well = ""
+        # a well tied to the row's source follows the source pin of the stack
+        if group.well:
+            well = pins[2] if group.well == group.source else group.well
+            if well not in RAILS and well not in pins:
+                raise HeadroomError(f"{where}: its well {group.well!r} is on no pin of the stack")
     else:
         kind = entry.get("type")
+        well = ""
         key = (entry.get("role"), kind)
         if key not in role_table:
             raise HeadroomError(f"{where}: unknown role or type {key}")
@@ -243,13 +289,19 @@ def parse_device(entry, where, cell, role_table):
             raise HeadroomError(f"{where}: {current} A is not a whole number of fingers")
     if current is not None and (not isinstance(current, (int, float)) or current <= 0):
         raise HeadroomError(f"{where}: current {current!r} is not a positive number")
-    return Device(name, kind, *geometry, fingers, *pins, current)
+    return Device(name, kind, *geometry, fingers, *pins, current, well)
 
 
-def parse_stack(entry, cell=None, role_table=None):
-    """One stack from its table form (a dict, as written in the candidates or a TOML file)."""
+def parse_stack(entry, cell=None, role_table=None, currents=None):
+    """One stack from its table form (a dict, as written in the candidates or a TOML file).
+
+    Role devices exist for the CCII only. Devices of the cell marked quiescent
+    take their current from currents, by default the cell's finger ratios.
+    """
     cell = cell or cells.ccii(cells.SECOND_CUT)
-    role_table = role_table or roles(cell)
+    if role_table is None:
+        role_table = roles(cell) if cell.name == "ccii" else {}
+    currents = quiescent(cell) if currents is None else currents
     if not isinstance(entry, dict) or "name" not in entry:
         raise HeadroomError(f"a stack needs a name: {entry!r}")
     where = f"stack {entry['name']}"
@@ -257,15 +309,21 @@ def parse_stack(entry, cell=None, role_table=None):
         if key not in entry:
             raise HeadroomError(f"{where}: missing {key!r}")
 
-    devices = tuple(parse_device(item, where, cell, role_table) for item in entry["devices"])
+    devices = tuple(parse_device(item, where, cell, role_table, currents) for item in entry["devices"])
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise HeadroomError(f"{where}: device names repeat")
     nets = {net for device in devices for net in device.pins()}
 
     need = entry.get("need")
-    if need is not None:
-        if len(need) != 2 or not all(isinstance(value, (int, float)) for value in need):
+    at_edges = entry.get("at_edges", False)
+    if not isinstance(at_edges, bool):
+        raise HeadroomError(f"{where}: at_edges {at_edges!r} is not true or false")
+    if at_edges and need is not None:
+        raise HeadroomError(f"{where}: a stack read at its own edges takes no need")
+    if need is not None and need != REST:
+        numbers = isinstance(need, (list, tuple)) and all(isinstance(value, (int, float)) for value in need)
+        if not numbers or len(need) != 2:
             raise HeadroomError(f"{where}: need {need!r} is not [low, high]")
         if need[0] > need[1]:
             raise HeadroomError(f"{where}: need {need!r} runs backwards")
@@ -279,10 +337,12 @@ def parse_stack(entry, cell=None, role_table=None):
     nets |= {net for item in sources for net in item[:2]}
 
     node = entry["node"]
-    held = tuple(entry.get("held", [node]))
+    held = tuple(entry.get("held", [] if need == REST else [node]))
     for net in (node, *held):
         if net not in nets:
             raise HeadroomError(f"{where}: node {net!r} is on no device or source")
+    if need == REST and node in held:
+        raise HeadroomError(f"{where}: node {node!r} is needed at rest, so it cannot be held")
 
     floor = tuple(parse_term(text, where) for text in entry["floor"])
     ceiling = tuple(parse_term(text, where) for text in entry["ceiling"])
@@ -296,11 +356,11 @@ def parse_stack(entry, cell=None, role_table=None):
         if term.quantity == "node" and term.ref not in held:
             raise HeadroomError(f"{where}: node term {term.ref!r} must be a held node")
 
-    return Stack(entry["name"], node, need, held, devices, tuple(sources), floor, ceiling)
+    return Stack(entry["name"], node, need, held, devices, tuple(sources), floor, ceiling, at_edges)
 
 
 def load_stacks(path, cell=None):
-    """Stacks from a TOML file with [[stack]] tables."""
+    """Stacks from a TOML file with [[stack]] tables, of the second cut's CCII unless a cell is given."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -331,14 +391,15 @@ def pair_stack(node, need):
     }
 
 
-def push_pull_stack(name, node, need, pmos, nmos):
+def push_pull_stack(name, node, need, pmos, nmos, gates=("GA", "GN"), current="output"):
+    high, low = gates
     return {
         "name": name, "node": node, "need": need,
         "devices": [
-            {"name": pmos, "cell": pmos, "pins": "GA GA VDD", "current": "quiescent"},
-            {"name": nmos, "cell": nmos, "pins": "GN GN VSS", "current": "quiescent"},
+            {"name": pmos, "cell": pmos, "pins": f"{high} {high} VDD", "current": "quiescent"},
+            {"name": nmos, "cell": nmos, "pins": f"{low} {low} VSS", "current": "quiescent"},
         ],
-        "sources": [["GA", node, "output"], [node, "GN", "output"]],
+        "sources": [[high, node, current], [node, low, current]],
         "floor": [f"{nmos} vdsat"],
         "ceiling": [f"{pmos} vdsat"],
     }
@@ -456,8 +517,82 @@ def candidate_tables():
     ]
 
 
+# the complementary buffer
+
+def buffer_pair_n():
+    # Each device of the pair takes its own current on a source of its own,
+    # because the buffer's rest splits the tail unevenly. The tail then sits as
+    # a diode on IBIAS, where its gate is, and MFA's copy of the PMOS side
+    # leaves PA as a source. Both gates are on IN, because OUT follows IN.
+    devices = [
+        {"name": "MTN", "cell": "MTN", "pins": "IBIAS IBIAS VSS", "current": "quiescent"},
+        {"name": "MN1", "cell": "MN1", "pins": "PB IN TN1", "current": "quiescent"},
+        {"name": "MN2", "cell": "MN2", "pins": "PA IN TN2", "current": "quiescent"},
+        {"name": "MLA", "cell": "MLA", "pins": "PA PA VDD", "current": "quiescent"},
+        {"name": "MLB", "cell": "MLB", "pins": "PB PB VDD", "current": "quiescent"},
+    ]
+    sources = [["VDD", "IBIAS", "MTN"], ["TN1", "VSS", "MN1"], ["TN2", "VSS", "MN2"], ["PA", "VSS", "MFA"]]
+    return devices, sources
+
+
+def buffer_pair_p():
+    devices = [
+        {"name": "MTP", "cell": "MTP", "pins": "BP BP VDD", "current": "quiescent"},
+        {"name": "MP1", "cell": "MP1", "pins": "NB IN TP1", "current": "quiescent"},
+        {"name": "MP2", "cell": "MP2", "pins": "NA IN TP2", "current": "quiescent"},
+        {"name": "MKA", "cell": "MKA", "pins": "NA NA VSS", "current": "quiescent"},
+        {"name": "MKB", "cell": "MKB", "pins": "NB NB VSS", "current": "quiescent"},
+    ]
+    sources = [["BP", "VSS", "MTP"], ["VDD", "TP1", "MP1"], ["VDD", "TP2", "MP2"], ["VDD", "NA", "MFB"]]
+    return devices, sources
+
+
+def complementary_buffer():
+    nmos, nmos_sources = buffer_pair_n()
+    pmos, pmos_sources = buffer_pair_p()
+    return [
+        # NMOS floor and PMOS ceiling, each read with IN at its own level, so the window is the overlap
+        {
+            "name": "pairs", "node": "IN", "at_edges": True,
+            "devices": nmos + pmos, "sources": nmos_sources + pmos_sources,
+            "floor": ["MTN vdsat", "MN1 vgs"],
+            "ceiling": ["MTP vdsat", "MP1 vgs"],
+        },
+        {
+            "name": "pair_n", "node": "IN", "need": [SWING[1], SWING[1]],
+            "devices": nmos, "sources": nmos_sources,
+            "floor": [],
+            "ceiling": ["MLA vgs", "MN2 vdsat", "-MN2 vgs"],
+        },
+        {
+            "name": "pair_p", "node": "IN", "need": [SWING[0], SWING[0]],
+            "devices": pmos, "sources": pmos_sources,
+            "floor": ["MKB vgs", "MP1 vdsat", "-MP1 vgs"],
+            "ceiling": [],
+        },
+        # MOP as a diode puts O1 where its gate rests, and MOA and MOB sit as diodes on their gate nets
+        {
+            "name": "sum", "node": "O1", "need": REST,
+            "devices": [
+                {"name": "MOA", "cell": "MOA", "pins": "PA PA VDD", "current": "quiescent"},
+                {"name": "MOB", "cell": "MOB", "pins": "NA NA VSS", "current": "quiescent"},
+                {"name": "MOP", "cell": "MOP", "pins": "O1 O1 VDD", "current": "quiescent"},
+            ],
+            "sources": [["PA", "O1", "MOA"], ["O1", "NA", "MOB"], ["O1", "VSS", "MOP"]],
+            "floor": ["MOB vdsat"],
+            "ceiling": ["MOA vdsat"],
+        },
+        push_pull_stack("output", "OUT", SWING, "MOP", "MON", gates=("O1", "GN"), current="MOP"),
+    ]
+
+
+def buffer_tables():
+    """Candidates built from the drawn buffer; their currents are named by device."""
+    return [("buffer_complementary", "buffer, complementary pairs", complementary_buffer())]
+
+
 def resolve_currents(entry, currents):
-    """Replaces named currents (side, tail, output, bias) with amps."""
+    """Replaces named currents (side, tail, output, bias, or a buffer device's name) with amps."""
     def amps(value):
         return currents.get(value, value) if isinstance(value, str) else value
 
@@ -470,27 +605,44 @@ def resolve_currents(entry, currents):
     return entry
 
 
-def candidates(cell=None, names=None):
-    """Candidates built for a cell, every one or those named."""
-    cell = cell or cells.ccii(cells.SECOND_CUT)
-    role_table = roles(cell)
-    drawn = quiescent(cell)
-    currents = {"bias": BIAS, "tail": drawn["MT"], "side": drawn["M1"], "output": drawn["MN"], "mirrored": drawn["M4"]}
+def candidates(cell=None, names=None, buffer_cell=None, buffer_currents=None):
+    """Candidates built for a CCII and a buffer cell, every one or those named.
+
+    The buffer's currents are its finger ratios unless buffer_currents gives
+    them by device name, as the headroom table does from the cell's own op.
+    """
+    def wanted(name):
+        return names is None or name in names
+
     built = []
-    for name, title, tables in candidate_tables():
-        if names is not None and name not in names:
-            continue
-        stacks = tuple(parse_stack(resolve_currents(table, currents), cell, role_table) for table in tables)
-        built.append(Candidate(name, title, stacks))
+    if any(wanted(name) for name, _, _ in candidate_tables()):
+        cell = cell or cells.ccii(cells.SECOND_CUT)
+        role_table = roles(cell)
+        drawn = quiescent(cell)
+        currents = {"bias": BIAS, "tail": drawn["MT"], "side": drawn["M1"], "output": drawn["MN"],
+                    "mirrored": drawn["M4"]}
+        for name, title, tables in candidate_tables():
+            if wanted(name):
+                stacks = tuple(parse_stack(resolve_currents(table, currents), cell, role_table) for table in tables)
+                built.append(Candidate(name, title, stacks))
+
+    if any(wanted(name) for name, _, _ in buffer_tables()):
+        buffer_cell = buffer_cell or cells.buffer()
+        currents = quiescent(buffer_cell) if buffer_currents is None else buffer_currents
+        for name, title, tables in buffer_tables():
+            if wanted(name):
+                stacks = tuple(parse_stack(resolve_currents(table, currents), buffer_cell, {}, currents)
+                               for table in tables)
+                built.append(Candidate(name, title, stacks, "buffer"))
     return tuple(built)
 
 
-def candidate(name, cell=None):
+def candidate(name, cell=None, buffer_cell=None, buffer_currents=None):
     """One candidate; the others are not built, so a cell that only fits this one can ask for it."""
-    items = candidates(cell, (name,))
+    items = candidates(cell, (name,), buffer_cell, buffer_currents)
     if items:
         return items[0]
-    known = ", ".join(entry[0] for entry in candidate_tables())
+    known = ", ".join(entry[0] for entry in candidate_tables() + buffer_tables())
     raise HeadroomError(f"no candidate {name!r}; known: {known}")
 
 
@@ -498,7 +650,7 @@ def candidate(name, cell=None):
 
 def levels(stack, vcm=VCM):
     """Signal node voltage at which the floor and the ceiling drops are read."""
-    if stack.need is None:
+    if stack.need is None or stack.need == REST:
         return {"floor": vcm, "ceiling": vcm}
     return {"floor": stack.need[0], "ceiling": stack.need[1]}
 
@@ -538,6 +690,12 @@ def evaluate(stack, corner, floor_op, ceiling_op=None, candidate_name="", margin
 
     floor = tuple((term.label(), value(term, "floor")) for term in stack.floor)
     ceiling = tuple((term.label(), value(term, "ceiling")) for term in stack.ceiling)
+    need = stack.need
+    if need == REST:
+        try:
+            need = (ops["floor"]["nodes"][stack.node], ops["ceiling"]["nodes"][stack.node])
+        except KeyError:
+            raise HeadroomError(f"stack {stack.name}: no voltage for node {stack.node} at rest") from None
     unsaturated = []
     try:
         for device in stack.devices:
@@ -547,5 +705,5 @@ def evaluate(stack, corner, floor_op, ceiling_op=None, candidate_name="", margin
     except KeyError as missing:
         raise HeadroomError(f"stack {stack.name}: no {missing.args[0]} in the op values") from None
     return Row(candidate_name, stack.name, stack.node, corner.name, corner.vdd, floor, ceiling,
-               stack.need, tuple(unsaturated))
+               need, tuple(unsaturated))
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kelcap import headroom, kit, spice
+from kelcap import cells, headroom, kit, netlist, spice
 
 CASES = Path(__file__).parent / "cases" / "headroom"
 ROOT = Path(__file__).parent.parent
@@ -125,6 +125,94 @@ def test_wrong_wiring_is_caught():
         headroom.check(stack, "tt")
 
 
+# the complementary buffer against its own cell
+
+# The table reads MOB as a diode, at its VGS, while in the cell it sits at O1 near
+# 0.8 V, and DIBL puts the diode's VDSAT about 5 mV higher.
+BUFFER_TOLERANCE = 3e-3
+DIODE_TOLERANCE = 7e-3
+
+
+def buffer_cell_op(level):
+    """The netlisted buffer at tt with IN at level, 5 uA into IBIAS and P1 high."""
+    cell = cells.buffer()
+    models = {mos.name: group.device for group in cell.groups for mos in group.devices}
+    probes = {f"{name}_{quantity}".lower(): f"@n.xbuffer.x{name}.n{model}[{quantity}]".lower()
+              for name, model in models.items() for quantity in ("vgs", "vdss")}
+    probes.update({net: f"v(xbuffer.{net})" for net in ("tn", "tp", "pa", "nb", "o1")})
+    probes["out"] = "v(out)"
+    lines = [netlist.subckt(cell), f"vin in 0 {level}", "ibias vdd ibias 5u", "vp1 p1 0 1.2",
+             "xbuffer in out p1 ibias vdd 0 buffer"]
+    return direct_op(lines, probes)
+
+
+@pytest.fixture(scope="module")
+def buffer_rows():
+    rows, _ = headroom.table(kit.load(), ["tt"], ["buffer_complementary"])
+    return {row.stack: row for row in rows}
+
+
+@pytest.fixture(scope="module")
+def buffer_sums(buffer_rows):
+    """Hand sums of the cell's own drops, each at the level the table reads it at."""
+    pairs = buffer_rows["pairs"]
+    low, high = pairs.low, pairs.high
+    at_floor, at_ceiling = buffer_cell_op(low), buffer_cell_op(high)
+    bottom, rest, top = buffer_cell_op(0.4), buffer_cell_op(0.6), buffer_cell_op(0.8)
+    return {
+        "pairs floor": at_floor["mtn_vdss"] + 0.05 + (low - at_floor["tn"]),
+        "pairs ceiling": 1.2 - (at_ceiling["mtp_vdss"] + 0.05 + (at_ceiling["tp"] - high)),
+        # MN2's gate is on OUT, a few millivolts above IN
+        "pair_n ceiling": 1.2 - ((1.2 - top["pa"]) + top["mn2_vdss"] + 0.05 - (top["out"] - top["tn"])),
+        "pair_p floor": bottom["nb"] + bottom["mp1_vdss"] + 0.05 - (bottom["tp"] - 0.4),
+        "sum rest": rest["o1"],
+        "sum floor": rest["mob_vdss"] + 0.05,
+        "sum ceiling": 1.2 - (rest["moa_vdss"] + 0.05),
+        "output floor": bottom["mon_vdss"] + 0.05,
+        "output ceiling": 1.2 - (top["mop_vdss"] + 0.05),
+        # terms swapped on purpose, which the comparison must reject
+        "pairs floor, PMOS tail": at_floor["mtp_vdss"] + 0.05 + (low - at_floor["tn"]),
+        "pairs ceiling, NMOS pair": 1.2 - (at_ceiling["mtp_vdss"] + 0.05 + at_ceiling["mn1_vgs"]),
+        "pair_n ceiling, sign of VGS": 1.2 - ((1.2 - top["pa"]) + top["mn2_vdss"] + 0.05 + (top["out"] - top["tn"])),
+    }
+
+
+def buffer_figures(rows):
+    return {
+        "pairs floor": rows["pairs"].low,
+        "pairs ceiling": rows["pairs"].high,
+        "pair_n ceiling": rows["pair_n"].high,
+        "pair_p floor": rows["pair_p"].low,
+        "sum rest": rows["sum"].need[0],
+        "sum floor": rows["sum"].low,
+        "sum ceiling": rows["sum"].high,
+        "output floor": rows["output"].low,
+        "output ceiling": rows["output"].high,
+    }
+
+
+@pytest.mark.parametrize("name", [
+    "pairs floor", "pairs ceiling", "pair_n ceiling", "pair_p floor",
+    "sum rest", "sum floor", "sum ceiling", "output floor", "output ceiling",
+])
+def test_buffer_stack_matches_the_cell(buffer_rows, buffer_sums, name):
+    tolerance = DIODE_TOLERANCE if name == "sum floor" else BUFFER_TOLERANCE
+    assert buffer_figures(buffer_rows)[name] == pytest.approx(buffer_sums[name], abs=tolerance)
+
+
+@pytest.mark.parametrize("name", ["pairs floor, PMOS tail", "pairs ceiling, NMOS pair", "pair_n ceiling, sign of VGS"])
+def test_buffer_swapped_term_is_caught(buffer_rows, buffer_sums, name):
+    table = buffer_figures(buffer_rows)[name.split(",")[0]]
+    assert abs(table - buffer_sums[name]) > BUFFER_TOLERANCE
+
+
+def test_buffer_pairs_slack_is_the_overlap(buffer_rows):
+    pairs = buffer_rows["pairs"]
+    assert pairs.need is None
+    assert pairs.slack == pytest.approx(pairs.high - pairs.low, abs=1e-12)
+    assert 0.4 < pairs.low < pairs.high < 0.8
+
+
 # pass or fail at the margin
 
 def test_margin_decision_on_each_side():
@@ -214,3 +302,41 @@ def test_missing_pdk_root_fails(monkeypatch, tmp_path):
 def test_made_up_kit_fails():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.load("nokit")
+
+
+# reading a stack at its own edges
+
+def edge_ops(stack, vgs):
+    """A stand-in for simulate whose MN1 VGS is vgs(floor level, run)."""
+    calls = []
+
+    def simulate(stacks, corner, kit, vcm, title, at, copy):
+        calls.append(at)
+        level = at.get(stack.name, {}).get("floor", 0.6)
+        values = {"vgs": 0.45, "vds": 0.5, "vdss": 0.12, "vth": 0.3, "ids": 1e-6}
+        devices = {device.name: dict(values) for device in stack.devices}
+        devices["MN1"]["vgs"] = vgs(level, len(calls))
+        op = {"devices": devices, "nodes": {}}
+        return [(op, op)]
+
+    return simulate, calls
+
+
+def test_edges_settle_on_the_fixed_point(monkeypatch):
+    # floor = 0.17 + 0.25 + 0.15 * floor, so it settles at 0.42 / 0.85
+    stack = headroom.candidate("buffer_complementary").stack("pairs")
+    simulate, calls = edge_ops(stack, lambda level, run: 0.25 + 0.15 * level)
+    monkeypatch.setattr(headroom, "simulate", simulate)
+    ((floor_op, ceiling_op),), runs = headroom.settle((stack,), kit.corner("tt"), None)
+    row = headroom.evaluate(stack, "tt", floor_op, ceiling_op)
+    assert row.low == pytest.approx(0.42 / 0.85, abs=headroom.EDGE_TOLERANCE)
+    assert runs == len(calls) and 2 < runs < headroom.EDGE_RUNS
+
+
+def test_edges_that_keep_moving_fail(monkeypatch):
+    stack = headroom.candidate("buffer_complementary").stack("pairs")
+    simulate, calls = edge_ops(stack, lambda level, run: 0.30 + 0.01 * (run % 2))
+    monkeypatch.setattr(headroom, "simulate", simulate)
+    with pytest.raises(headroom.HeadroomError, match="still move after 8 runs"):
+        headroom.settle((stack,), kit.corner("tt"), None)
+    assert len(calls) == headroom.EDGE_RUNS

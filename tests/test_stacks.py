@@ -124,3 +124,117 @@ def test_candidate_takes_the_given_cell():
     resized = stacks.candidate("ccii_amplifier_vcm", replace(drawn, groups=groups))
     assert resized.stack("pair").device("M1").length == length
     assert pair().device("M1").length == drawn.device("M1")[0].length
+
+
+# the complementary buffer
+
+def buffer_stack(name):
+    return stacks.candidate("buffer_complementary").stack(name)
+
+
+def buffer_ops(stack, **values):
+    """One op for every device of a buffer stack; values sets a device's vgs or vdss as NAME_vgs."""
+    devices = {}
+    for item in stack.devices:
+        devices[item.name] = device(values.get(f"{item.name}_vgs", 0.40), values.get(f"{item.name}_vdss", 0.12),
+                                    vds=0.50)
+    return {"devices": devices, "nodes": values.get("nodes", {})}
+
+
+def test_buffer_currents_by_hand():
+    # 5 uA into MB, tails 4/4 and 8/8 of it, the replica 4/8, MON 8/2 of MQ, MOA 8/4 of MLA
+    currents = stacks.quiescent(cells.buffer())
+    expected = {"MTN": 5.0, "MTP": 5.0, "MN1": 2.5, "MP2": 2.5, "MFA": 2.5, "MLA": 5.0, "MKA": 5.0,
+                "MOA": 10.0, "MOB": 10.0, "MQ": 2.5, "MON": 10.0, "MOP": 10.0}
+    for name, microamps in expected.items():
+        assert currents[name] == pytest.approx(microamps * 1e-6, rel=1e-12), name
+
+
+def test_buffer_candidate_takes_the_given_cell():
+    drawn = cells.buffer()
+    groups = tuple(replace(group, length=2 * group.length) if group.name == "pair_p" else group
+                   for group in drawn.groups)
+    resized = stacks.candidate("buffer_complementary", buffer_cell=replace(drawn, groups=groups))
+    assert resized.stack("pairs").device("MP1").length == 2 * drawn.device("MP1")[0].length
+    assert resized.stack("pairs").device("MP1").bulk == "TP1"
+    assert buffer_stack("pair_p").device("MP1").length == drawn.device("MP1")[0].length
+
+
+def test_pairs_overlap_by_one_millivolt():
+    # NMOS floor 0.12 + 0.05 + 0.30 = 0.47 V, PMOS ceiling 1.2 - (0.12 + 0.05 + VSG)
+    stack = buffer_stack("pairs")
+    inside = stacks.evaluate(stack, "tt", buffer_ops(stack, MN1_vgs=0.30, MP1_vgs=0.559))
+    outside = stacks.evaluate(stack, "tt", buffer_ops(stack, MN1_vgs=0.30, MP1_vgs=0.561))
+    assert inside.low == pytest.approx(0.47, abs=1e-9)
+    assert inside.high == pytest.approx(0.471, abs=1e-9)
+    assert inside.slack == pytest.approx(1e-3, abs=1e-9) and inside.passed
+    assert outside.slack == pytest.approx(-1e-3, abs=1e-9) and not outside.passed
+
+
+def sum_row(rest, moa_vdss, mob_vdss=0.125):
+    stack = buffer_stack("sum")
+    op = buffer_ops(stack, MOA_vdss=moa_vdss, MOB_vdss=mob_vdss, nodes={"O1": rest})
+    return stacks.evaluate(stack, "tt", op)
+
+
+def test_sum_edges_by_one_millivolt():
+    # floor 0.125 + 0.05 = 0.175 V, ceiling 1.2 - (0.349 + 0.05) = 0.801 V
+    assert sum_row(0.80, 0.349).slack == pytest.approx(1e-3, abs=1e-9)
+    assert sum_row(0.80, 0.351).slack == pytest.approx(-1e-3, abs=1e-9)
+    assert sum_row(0.176, 0.10).slack == pytest.approx(1e-3, abs=1e-9)
+    assert sum_row(0.174, 0.10).slack == pytest.approx(-1e-3, abs=1e-9)
+    assert sum_row(0.80, 0.349).need == (0.80, 0.80)
+
+
+def test_sum_takes_the_nearer_limit_in_both_orders():
+    near_top, near_bottom = sum_row(0.95, 0.15), sum_row(0.25, 0.15)
+    assert near_top.slack == pytest.approx(1.2 - 0.2 - 0.95, abs=1e-9)
+    assert near_bottom.slack == pytest.approx(0.25 - 0.175, abs=1e-9)
+
+
+def test_sum_without_its_rest_level_fails():
+    stack = buffer_stack("sum")
+    with pytest.raises(stacks.HeadroomError, match="no voltage for node O1 at rest"):
+        stacks.evaluate(stack, "tt", buffer_ops(stack))
+
+
+def pair_entry(**changes):
+    entry = {
+        "name": "pair", "node": "IN", "need": [0.8, 0.8],
+        "devices": [
+            {"name": "MN1", "cell": "MN1", "pins": "PB IN TN", "current": "quiescent"},
+            {"name": "MLB", "cell": "MLB", "pins": "PB PB VDD"},
+        ],
+        "sources": [["TN", "VSS", 2.5e-6]],
+        "floor": [],
+        "ceiling": ["MLB vgs", "MN1 vdsat", "-MN1 vgs"],
+    }
+    entry.update(changes)
+    return entry
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"need": "resting"}, "is not \\[low, high\\]"),
+    ({"need": 0.6}, "is not \\[low, high\\]"),
+    ({"need": None, "at_edges": "yes"}, "not true or false"),
+    ({"at_edges": True}, "takes no need"),
+    ({"need": "rest", "held": ["IN"]}, "cannot be held"),
+    ({"sources": [["TN", "VSS", "MN1"]]}, "is not \\[from, to, amps\\]"),
+])
+def test_bad_buffer_stack_fails(changes, message):
+    with pytest.raises(stacks.HeadroomError, match=message):
+        stacks.parse_stack(pair_entry(**changes), cells.buffer())
+
+
+def test_missing_or_dead_buffer_current_fails():
+    with pytest.raises(stacks.HeadroomError, match="no quiescent current for 'MN1'"):
+        stacks.parse_stack(pair_entry(), cells.buffer(), currents={})
+    with pytest.raises(stacks.HeadroomError, match="not a positive number"):
+        stacks.parse_stack(pair_entry(), cells.buffer(), currents={"MN1": 0.0})
+
+
+def test_well_off_the_stack_fails():
+    drawn = cells.buffer()
+    groups = tuple(replace(group, well="XW") if group.name == "pair_n" else group for group in drawn.groups)
+    with pytest.raises(stacks.HeadroomError, match="well 'XW' is on no pin"):
+        stacks.parse_stack(pair_entry(), replace(drawn, groups=groups))
