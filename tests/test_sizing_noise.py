@@ -1,9 +1,10 @@
 import math
 import pytest
 
-from kelcap import ccii, cells, kit, persample
+from kelcap import ccii, cells, kit, persample, spice
 from kelcap import design as designmod
 from kelcap.sizing import circuit, deck, noise
+from kelcap.sizing.model import LOAD, PHASE
 
 from benchrun import ROOT, run_on_cell, run_post
 
@@ -126,6 +127,16 @@ def test_port_figures_follow_the_port_equations():
 
 def test_bench_parameters_follow_the_design_file():
     assert (ROOT / "benches" / "design.sp").read_text() == deck.text(designmod.load())
+
+
+def test_bench_parameters_carry_the_sizers_load_and_phase():
+    found = {}
+    for line in deck.text(designmod.load()).splitlines():
+        words = line.split()
+        if words[:1] == [".param"] and words[2:3] == ["="]:
+            found[words[1]] = spice.value(words[3])
+    assert found["cload"] == pytest.approx(LOAD, rel=1e-9)
+    assert found["tphase"] == pytest.approx(PHASE, rel=1e-9)
 
 
 def test_resistance_fit_passes_through_each_corner():

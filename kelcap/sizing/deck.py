@@ -1,4 +1,4 @@
-"""benches/design.sp: the built design's Cin, phase 1 resistance and Z window as deck parameters."""
+"""benches/design.sp: the built design's Cin, phase 1 resistance and Z window, and the sizer's load and phase time."""
 
 import argparse
 import sys
@@ -43,6 +43,9 @@ def text(design_file):
         f".param cin = {cin * 1e12:.6g}p",
         f".param rs = {r0:.6g} rs_tc1 = {tc1:.6g} rs_tc2 = {tc2:.6g}",
         f".param tz = {entry['tz_ns']:g}n",
+        "* the next stage's load on each output and the length of one phase, as the sizer takes them",
+        f".param cload = {model.LOAD * 1e12:g}p",
+        f".param tphase = {model.PHASE * 1e9:g}n",
         "",
     ])
 
