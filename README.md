@@ -45,6 +45,7 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Layout check | `python3 -m kelcap.layout.check CELL` | printed: the tap rings of a MOS cell, or the dummy ring, unit counts and centroids of a cap array, with the errors found; `signoff run` runs it on every drawn cell |
+| Crossings | `python3 -m kelcap.crossings BENCH` | printed: one bench of `signoff/integrator.toml` at the five crossings on the schematic netlists in `build/netlist`, one column a crossing, with the runs kept in `build/crossings/` |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
 | Wiring capacitance | `make wiring` | printed: the wiring capacitance of X, GA, GN, Z and D2 in the last sign-off's extraction |
 
