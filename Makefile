@@ -1,6 +1,6 @@
 # kelcap build: netlists and layouts from the cell descriptions, then sign-off
 PYTHON ?= python3
-CELLS = ccii caparray tgate
+CELLS = ccii caparray tgate buffer
 
 all: netlists layouts
 
