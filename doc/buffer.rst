@@ -196,6 +196,162 @@ the supply figure stand open (``signoff/pending``) until the sizer's second pass
 against the block's settling row, where the buffer follows INT through φ1 rather than taking a
 full step at the start of φ2.
 
+The benches
+-----------
+
+Two benches judge the buffer on its own, both in the class-AB state in which it drives the
+next stage. Every copy of the cell in them gets 5 µA from VDD into IBIAS and the sizer's load
+of 1 pF on OUT, and the phase time of 19.5 ns comes from the same place. The sizer writes both
+into the benches' design parameters as ``cload`` and ``tphase``, so a change of load or clock
+in the sizer reaches the benches without an edit.
+
+The ``buffer_dc`` bench measures the span over which the buffer's local gain dOUT/dIN stays
+within 1 % of its value at VCM (0.6 V). We can't use a ``.dc`` sweep for this, because in a DC
+solution GN sits wherever the off MSW's leakage puts it, not at the level the refresh left on
+CB. So each copy is refreshed for one phase with IN at VCM and P1 high, P1 falls, and the copy
+rests for 200 ns. The offset (OUT less IN) and the supply current of one copy, its bias
+included, are averaged over the last 50 ns of that rest. Then IN walks slowly in a transient,
+one copy from 0.62 V down to 0.3 V and the other from 0.58 V up to 0.9 V, both at 0.025 V/µs.
+The walks start 20 mV beyond VCM so that OUT's lag behind the ramp has settled by the time IN
+passes VCM.
+
+The post script fits a straight line to OUT against IN over a 10 mV window, every 1 mV from
+VCM outwards, and takes the slope as the local gain. Each walk is judged against its own gain
+at VCM. The first level at which the gain leaves that value by more than 1 % ends the span on
+that side, interpolated between the two grid points around it. If a walk stays within 1 % to
+its end, the span stops at the last level that a whole window fits in (0.305 V or 0.895 V), so
+the span never reads wider than the walk. ``span_vpp`` is four times the narrower side, the
+differential peak-to-peak that two such buffers carry, so 0.4 to 0.8 V gives 0.8 Vpp.
+
+.. list-table:: buffer_dc figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``span_lo_v``, ``span_hi_v``
+     - ends of the contiguous span around VCM with the local gain within 1 %
+   * - ``span_vpp``
+     - 4 · min(span_hi_v − 0.6, 0.6 − span_lo_v)
+   * - ``gain_vcm``
+     - mean of the two walks' local gain at VCM
+   * - ``gain_split_pct``
+     - difference of the two walks' gains at VCM, in % of gain_vcm
+   * - ``offset_mv``
+     - OUT − IN at VCM at rest
+   * - ``idd_ua``
+     - current from VDD of one copy at rest, its 5 µA bias included
+
+A constant lag shifts OUT along the walk without changing its slope. The lag is not quite
+constant, though, because the loop slows near the top of the range, and there the edge moves
+with the rate. On the first sizes of the cell the upper edge at slow_hot read 0.7552, 0.7534,
+0.7525 and 0.7520 V at 0.1, 0.05, 0.025 and 0.0125 V/µs, so we walk at 0.025 V/µs. A test runs
+the bench on the schematic at tt at 0.025 and 0.0125 V/µs and needs the edges within 1 mV and
+the gain at VCM within 1e-5. The two walks pass VCM with opposite lags and agree on the gain
+there to 0.003 % at the three corners.
+
+The ``buffer_step`` bench measures settling. Four copies are refreshed for one phase at their
+starting level. P1 falls, and 0.5 ns later, at the start of phase 2, IN steps by 0.2 V in
+0.2 ns. The error is OUT one phase after the step against OUT after a hold of 1 µs, in % of
+OUT's own step, so the buffer's offset is not counted as an error. The reading uses 20 ps
+time steps, and a run at 5 ps at slow_hot read the same four errors to three digits. At tt and
+slow_hot OUT was within 1 µV of its final level 80 ns after the step, well inside the hold.
+
+.. list-table:: buffer_step cases
+   :header-rows: 1
+
+   * - Figure
+     - Step of IN
+   * - ``error_rise_pct``
+     - 0.5 to 0.7 V
+   * - ``error_fall_pct``
+     - 0.7 to 0.5 V
+   * - ``error_top_pct``
+     - 0.6 to 0.8 V
+   * - ``error_bottom_pct``
+     - 0.6 to 0.4 V
+   * - ``settle_error_pct``
+     - the worst of the four
+
+Results
+-------
+
+.. list-table:: Buffer benches after extraction and on the schematic (signoff sim signoff/integrator.toml buffer_dc buffer_step, with and without --schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Row
+   * - span_hi_v, extracted (schematic)
+     - 0.821 (0.821)
+     - 0.881 (0.881)
+     - 0.816 (0.817)
+     -
+   * - span_vpp, extracted
+     - 0.882
+     - 1.125
+     - 0.863
+     - at least 0.8
+   * - offset_mv, extracted
+     - 7.39
+     - 9.30
+     - 6.56
+     - within ±5
+   * - idd_ua, extracted
+     - 66.0
+     - 66.0
+     - 68.4
+     - at most 30
+   * - settle_error_pct, extracted (schematic)
+     - 10.6 (5.81)
+     - 2.54 (2.23)
+     - 9.26 (2.06)
+     - at most 0.1
+
+The lower end of every span is the end of the walk (0.305 V), so the span is set by the top,
+where the NMOS pair works alone and the flips' share of the offset falls away. Extraction moves
+the span and the offset by less than 1 mV but roughly doubles the step errors at tt and
+fast_cold, where the falling steps ring (OUT undershoots by 20 mV at 19.5 ns on the 0.6 to
+0.4 V step at tt).
+
+.. list-table:: The crossings on the schematic (python3 -m kelcap.crossings buffer_dc, and buffer_step)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_capbcs
+     - ff_cold_capwcs
+     - tt_low
+   * - span_vpp
+     - 0.607
+     - 1.022
+     - 1.123
+     - 0.868
+     - 0.490
+   * - offset_mv
+     - 4.67
+     - 11.0
+     - 9.34
+     - 6.58
+     - 6.42
+   * - idd_ua
+     - 57.6
+     - 72.3
+     - 66.0
+     - 68.5
+     - 61.8
+   * - settle_error_pct
+     - 4.75
+     - 9.54
+     - 10.2
+     - 4.18
+     - 7.10
+
+At ss and −40 °C and at tt and 1.08 V the span ends at 0.752 and 0.722 V, earlier in the range
+than at the three corners. We have not yet traced whether the cause is the same hand-over.
+
 Layout
 ------
 
