@@ -4,7 +4,8 @@ kelcap sizes switched-capacitor integrators and filters on IHP SG13G2 with the 1
 devices and builds the chosen design as transistors and cap_cmim capacitors. Its first block is
 the fully differential CCII integrator of the CCII thesis, used as the first integrator of a
 second-order delta-sigma modulator clocked at 25 MHz. The drawn cells are its class-AB CCII
-(`doc/ccii.rst`) and the array that holds every capacitor of both halves (`doc/caparray.rst`).
+(`doc/ccii.rst`), the array that holds every capacitor of both halves (`doc/caparray.rst`), the
+path switch (`doc/tgate.rst`) and the output buffer (`doc/buffer.rst`).
 
 ## On a fresh machine
 
@@ -45,6 +46,7 @@ signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` 
 | Netlists | `make netlists` | `build/netlist/{cell}.spice` |
 | Layouts | `make layouts` | `build/gds/{cell}.gds` (never committed) |
 | Layout check | `python3 -m kelcap.layout.check CELL` | printed: the tap rings of a MOS cell, or the dummy ring, unit counts and centroids of a cap array, with the errors found; `signoff run` runs it on every drawn cell |
+| Buffer loop gain | `python3 -m kelcap.bufferloop` | printed: the buffer's open-loop gain, crossover and phase margin in both states at the three corners (`--corners` names others) |
 | Crossings | `python3 -m kelcap.crossings BENCH` | printed: one bench of `signoff/integrator.toml` at the five crossings on the schematic netlists in `build/netlist`, one column a crossing, with the runs kept in `build/crossings/` |
 | Sign-off | `make signoff` | `build/signoff/integrator/report.json` |
 | Wiring capacitance | `make wiring` | printed: the wiring capacitance of X, GA, GN, Z and D2 in the last sign-off's extraction |
@@ -86,6 +88,17 @@ fingers of 2 um with its clock inverter, from the design file's `switch` entry. 
 extracted cell 81.7 ohm (`signoff sim signoff/integrator.toml tgate_ron`, with and without
 `--schematic`). The design note "The transmission gate" gives the figures at the three corners
 and what is still open.
+
+## Output buffer
+
+`cells.buffer` draws the class-AB unity buffer that carries INT to the next stage: complementary
+input pairs summed on one node, a push-pull output whose NMOS gate follows through a capacitor
+refreshed while P1 is high, and a Miller network with a PMOS zero resistor. It is the one buffer
+whose input pairs cover 0.4 to 0.8 V in the headroom table, at seven of the eight corners and
+crossings. Its benches `buffer_dc` and `buffer_step` read the span of 1 % local gain, the offset,
+the supply current and the settling of 0.2 V steps into 1 pF. After extraction the span holds
+(0.863 to 1.125 Vpp differential against 0.8), while offset, supply and settling stand open
+(`doc/buffer.rst`, with the figures at every corner and crossing).
 
 ## Layout of the repository
 
