@@ -28,12 +28,16 @@ First review
      - Topologies are chosen from a headroom table of ngspice operating points at the drawn
        finger widths, at every corner and crossing. The CCII drawn first holds X with an
        amplifier and a common-source pair, so no two gate drops are stacked (``doc/ccii.rst``).
+       The buffer takes complementary input pairs summed on one node and a push-pull output
+       (``doc/buffer.rst``).
      - Covered for the CCII: ``make headroom`` regenerates the table in CI and the committed copy
        must match; ``tests/test_headroom.py`` checks a stack sum against a hand sum of measured
        drops. The complementary buffer's stacks are in the same table, and the same test file
-       holds each of them against the drawn cell's own operating point at tt. Not yet covered
-       for the buffer: its DC bench is pending (``unbuilt:bench:buffer_dc``), and so is the
-       swing bench.
+       holds each of them against the drawn cell's own operating point at tt; its NMOS pair's
+       drain stack fails at ff_hot_low (``open:buffer:headroom``). The ``buffer_dc`` bench reads
+       the span of 1 % local gain after extraction at the three corners (0.863 to 1.125 Vpp) and
+       at the five crossings on the schematic, where ss_cold and tt_low fall short
+       (``open:buffer:span_crossings``). The swing bench is pending.
    * - 2
      - Z-port current noise integrated on Cint for all of φ1 gives about 376 µV referred to the
        input, thirty times kT/Cin.
