@@ -62,8 +62,11 @@ The output stage is a push-pull pair. O1 drives the PMOS MOP directly and the NM
 the capacitor CB. While P1 is high, MSW holds MON's gate GN at the level of the replica diode MQ,
 and the loop sets O1 so that MOP carries MON's current, so CB stores the gate offset of the
 quiescent point (18 µA at tt). While P1 is low the stage is class AB and both output devices
-follow O1. The refresh takes φ1 because the buffer only has to drive the next stage in φ2, and
-in φ1 it still follows INT with MON at its quiescent current.
+follow O1. The refresh takes φ1 because the buffer only has to drive the next stage in φ2. A
+change of IN during φ1 is stored on CB while OUT is still moving, so in φ2 GN sits away from its
+quiescent level (below it after a falling step, which starves MON) and OUT creeps until the next
+refresh. At slow_hot and fast_cold OUT then ends φ2 further from its level than after the same step
+made at the start of φ2.
 
 The loop is compensated across the output stage by CC (23 × 32 µm of cap_cmim) in series with
 MZ, a PMOS held on by its gate at VSS. MZ's resistance puts the Miller zero into the left half
@@ -193,8 +196,9 @@ stage's current and a second pole (the load over the output stage's gm) near 150
 of output gm. That is a
 buffer of over 100 µA, three times the plan's share of about 30 µA a buffer. Both the step and
 the supply figure stand open (``signoff/pending``) until the sizer's second pass weighs them
-against the block's settling row, where the buffer follows INT through φ1 rather than taking a
-full step at the start of φ2.
+against the block's settling row. The block's own case, a step of IN during φ1 read at the end of
+φ2, fails by more than the step bench's figures (see "Results") at slow_hot and fast_cold, and
+``buffer_step`` does not make it.
 
 The benches
 -----------
